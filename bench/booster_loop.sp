@@ -63,12 +63,20 @@ foreach case 240 020
   alterparam iac=0
   reset
   tran 20n 30u
-  meas tran d_tran_{$case} find v(d) at=30u
-  meas tran csn_tran_{$case} find v(csn) at=30u
+  meas tran d_tran find v(d) at=30u > /dev/null
+  meas tran csn_tran find v(csn) at=30u > /dev/null
+  set d_tran = $&d_tran
+  set csn_tran = $&csn_tran
   alterparam chold=1m
   reset
   op
+  echo "d_tran $d_tran" > state_{$case}.dat
+  echo "csn_tran $csn_tran" >> state_{$case}.dat
+  echo "d_op $&v(d)" >> state_{$case}.dat
+  echo "csn_op $&v(csn)" >> state_{$case}.dat
+  echo "d_tran_{$case} = $d_tran"
   echo "d_op_{$case} = $&v(d)"
+  echo "csn_tran_{$case} = $csn_tran"
   echo "csn_op_{$case} = $&v(csn)"
   let margin = (v(vdda) - v(xcell.s) - @m.xcell.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
   echo "t1_sat_margin_{$case}_mv = $&margin"

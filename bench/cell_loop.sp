@@ -125,10 +125,18 @@ foreach case 240 300
   alterparam iac=0
   reset
   tran 20n 30u
-  meas tran d_tran_{$case} find v(d5) at=30u
-  meas tran csn_tran_{$case} find v(csn) at=30u
+  meas tran d_tran find v(d5) at=30u > /dev/null
+  meas tran csn_tran find v(csn) at=30u > /dev/null
+  set d_tran = $&d_tran
+  set csn_tran = $&csn_tran
   op
+  echo "d_tran $d_tran" > state_{$case}.dat
+  echo "csn_tran $csn_tran" >> state_{$case}.dat
+  echo "d_op $&v(d5)" >> state_{$case}.dat
+  echo "csn_op $&v(csn)" >> state_{$case}.dat
+  echo "d_tran_{$case} = $d_tran"
   echo "d_op_{$case} = $&v(d5)"
+  echo "csn_tran_{$case} = $csn_tran"
   echo "csn_op_{$case} = $&v(csn)"
   ac dec 20 10 1g
   let va = v(csn)

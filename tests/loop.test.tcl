@@ -26,6 +26,16 @@ proc write_loop {path fu fp} {
     close $channel
 }
 
+# State of one loop case: transient's end and operating point, in volts.
+proc write_state {path d_tran csn_tran d_op csn_op} {
+    set channel [open $path w]
+    puts $channel "d_tran $d_tran"
+    puts $channel "csn_tran $csn_tran"
+    puts $channel "d_op $d_op"
+    puts $channel "csn_op $csn_op"
+    close $channel
+}
+
 proc run_loop_script {folder} {
     set status [catch {exec tclsh [file join $::root bench post loop.tcl] $folder 2>@1} output]
     return [list $status $output]
@@ -66,6 +76,8 @@ check loop_worst_first {
     set folder [scratch]
     write_loop [file join $folder loop_a.dat] 2e6 1e6
     write_loop [file join $folder loop_b.dat] 1e6 1e6
+    write_state [file join $folder state_a.dat] 0.6 0.9 0.6 0.9
+    write_state [file join $folder state_b.dat] 0.6 0.9 0.6 0.9
     figure_of [lindex [run_loop_script $folder] 1] pm_deg
 } {abs($result - 38.67) < 0.3}
 
@@ -73,6 +85,8 @@ check loop_worst_last {
     set folder [scratch]
     write_loop [file join $folder loop_a.dat] 1e6 1e6
     write_loop [file join $folder loop_b.dat] 2e6 1e6
+    write_state [file join $folder state_a.dat] 0.6 0.9 0.6 0.9
+    write_state [file join $folder state_b.dat] 0.6 0.9 0.6 0.9
     figure_of [lindex [run_loop_script $folder] 1] pm_deg
 } {abs($result - 38.67) < 0.3}
 
@@ -84,6 +98,7 @@ check loop_no_files {
 check loop_garbled_file {
     set folder [scratch]
     write_loop [file join $folder loop_a.dat] 1e6 1e6
+    write_state [file join $folder state_a.dat] 0.6 0.9 0.6 0.9
     set channel [open [file join $folder loop_a.dat] a]
     puts $channel "1e9 oops 0 1 0 0 0"
     close $channel
@@ -104,6 +119,82 @@ check_error loop_never_unity {
     set folder [scratch]
     write_loop [file join $folder loop_a.dat] 1e12 1e12
     measure::loop_margin [measure::read_table [file join $folder loop_a.dat]]
+}
+
+# OPERATING POINT AGAINST THE TRANSIENT
+check loop_offset_known {
+    set folder [scratch]
+    write_state [file join $folder state_a.dat] 0.600 0.900 0.603 0.901
+    measure::op_offset [measure::read_state [file join $folder state_a.dat]]
+} {abs($result - 0.003) < 1e-9}
+
+check loop_offset_on_csn {
+    set folder [scratch]
+    write_state [file join $folder state_a.dat] 0.600 0.900 0.601 0.904
+    measure::op_offset [measure::read_state [file join $folder state_a.dat]]
+} {abs($result - 0.004) < 1e-9}
+
+check loop_offset_passes {
+    set folder [scratch]
+    write_loop [file join $folder loop_a.dat] 1e6 1e6
+    write_state [file join $folder state_a.dat] 0.600 0.900 0.609 0.900
+    set outcome [run_loop_script $folder]
+    list [lindex $outcome 0] [figure_of [lindex $outcome 1] op_offset_mv] [figure_of [lindex $outcome 1] pm_deg]
+} {[lindex $result 0] == 0 && abs([lindex $result 1] - 9) < 1e-6 && abs([lindex $result 2] - 51.83) < 0.3}
+
+check loop_offset_11mv_fails {
+    set folder [scratch]
+    write_loop [file join $folder loop_a.dat] 1e6 1e6
+    write_state [file join $folder state_a.dat] 0.600 0.900 0.611 0.900
+    set outcome [run_loop_script $folder]
+    list [lindex $outcome 0] [figure_of [lindex $outcome 1] pm_deg]
+} {[lindex $result 0] != 0 && [lindex $result 1] eq ""}
+
+check loop_offset_11mv_below_fails {
+    set folder [scratch]
+    write_loop [file join $folder loop_a.dat] 1e6 1e6
+    write_state [file join $folder state_a.dat] 0.600 0.900 0.600 0.889
+    lindex [run_loop_script $folder] 0
+} {$result != 0}
+
+check loop_offset_worst_first {
+    set folder [scratch]
+    write_loop [file join $folder loop_a.dat] 1e6 1e6
+    write_loop [file join $folder loop_b.dat] 1e6 1e6
+    write_state [file join $folder state_a.dat] 0.600 0.900 0.607 0.900
+    write_state [file join $folder state_b.dat] 0.600 0.900 0.602 0.900
+    figure_of [lindex [run_loop_script $folder] 1] op_offset_mv
+} {abs($result - 7) < 1e-6}
+
+check loop_offset_worst_last {
+    set folder [scratch]
+    write_loop [file join $folder loop_a.dat] 1e6 1e6
+    write_loop [file join $folder loop_b.dat] 1e6 1e6
+    write_state [file join $folder state_a.dat] 0.600 0.900 0.602 0.900
+    write_state [file join $folder state_b.dat] 0.600 0.900 0.607 0.900
+    figure_of [lindex [run_loop_script $folder] 1] op_offset_mv
+} {abs($result - 7) < 1e-6}
+
+check loop_state_missing_file {
+    set folder [scratch]
+    write_loop [file join $folder loop_a.dat] 1e6 1e6
+    lindex [run_loop_script $folder] 0
+} {$result != 0}
+
+check_error loop_state_missing_figure {
+    set folder [scratch]
+    set channel [open [file join $folder state_a.dat] w]
+    puts $channel "d_tran 0.6\ncsn_tran 0.9\nd_op 0.6"
+    close $channel
+    measure::read_state [file join $folder state_a.dat]
+}
+
+check_error loop_state_garbled {
+    set folder [scratch]
+    set channel [open [file join $folder state_a.dat] w]
+    puts $channel "d_tran 0.6\ncsn_tran 0.9\nd_op 0.6x\ncsn_op 0.9"
+    close $channel
+    measure::read_state [file join $folder state_a.dat]
 }
 
 foreach folder $::scratch_folders {

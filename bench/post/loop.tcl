@@ -1,6 +1,8 @@
-# Phase margin of every loop_*.dat in the run folder; the worst is pm_deg.
-
 source [file join [file dirname [info script]] measure.tcl]
+
+# The ac operating point must be the state a transient from power-down
+# reaches; the network also has a DC solution with no winner.
+set offset_limit_mv 10.0
 
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [lindex $argv 0]}]
 set files [lsort [glob -nocomplain -directory $folder loop_*.dat]]
@@ -10,18 +12,40 @@ if {![llength $files]} {
 }
 
 set worst ""
+set worst_offset ""
+set astray {}
 foreach path $files {
     set case [string range [file rootname [file tail $path]] 5 end]
-    if {[catch {measure::loop_margin [measure::read_table $path]} result]} {
+    if {[catch {
+        set state [measure::read_state [file join $folder state_$case.dat]]
+        set offset_mv [expr {1000.0 * [measure::op_offset $state]}]
+        measure::loop_margin [measure::read_table $path]
+    } result]} {
         puts stderr "loop: $result"
         exit 1
     }
+
     lassign $result margin crossover gain
     measure::figure pm_${case}_deg $margin
     measure::figure fc_${case}_mhz [expr {$crossover / 1e6}]
     measure::figure dc_gain_${case}_db $gain
+    measure::figure op_offset_${case}_mv $offset_mv
+    if {$offset_mv > $offset_limit_mv} {
+        lappend astray $case
+    }
     if {$worst eq "" || $margin < $worst} {
         set worst $margin
     }
+    if {$worst_offset eq "" || $offset_mv > $worst_offset} {
+        set worst_offset $offset_mv
+    }
+}
+measure::figure op_offset_mv $worst_offset
+
+# AC POINT OFF THE TRANSIENT
+# No margin is given for a loop whose operating point is not the winner state.
+if {[llength $astray]} {
+    puts stderr "loop: operating point more than $offset_limit_mv mV from the transient's end in case [join $astray {, }]"
+    exit 1
 }
 measure::figure pm_deg $worst

@@ -1,7 +1,7 @@
 # Waveform measurements shared by the post scripts.
 
 namespace eval measure {
-    namespace export read_table cross value_at loop_response loop_margin figure
+    namespace export read_table read_state op_offset cross value_at loop_response loop_margin figure
 }
 
 # READ A WRDATA TABLE
@@ -45,6 +45,47 @@ proc measure::read_table {path} {
         }
     }
     return $columns
+}
+
+# READ A STATE FILE
+# One "name value" line per node voltage: the transient's end and the ac
+# operating point of a loop testbench.
+proc measure::read_state {path} {
+    if {![file readable $path]} {
+        error "measure: no state file $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set state {}
+    set row 0
+    foreach line $lines {
+        incr row
+        if {[llength $line] != 2} {
+            error "measure: $path line $row is not a name and a value"
+        }
+        lassign $line name value
+        if {![string is double -strict $value]} {
+            error "measure: $path line $row: '$value' is not a number"
+        }
+        if {[dict exists $state $name]} {
+            error "measure: $path names $name twice"
+        }
+        dict set state $name $value
+    }
+    foreach name {d_tran csn_tran d_op csn_op} {
+        if {![dict exists $state $name]} {
+            error "measure: $path lacks $name"
+        }
+    }
+    return $state
+}
+
+# Larger distance, on d or csn, between the operating point and the transient's end.
+proc measure::op_offset {state} {
+    set d [expr {abs([dict get $state d_op] - [dict get $state d_tran])}]
+    set csn [expr {abs([dict get $state csn_op] - [dict get $state csn_tran])}]
+    return [expr {max($d, $csn)}]
 }
 
 # FIRST CROSSING

@@ -1,5 +1,3 @@
-# fleet-winner
-
 BENCH  ?= decision
 CORNER ?= tt
 JOBS   ?= $(shell nproc)

@@ -1,11 +1,9 @@
 * mismatch: 10% lead at 200 nA, one sample of the kit's mismatch
-* The detectors are large so that the testbench adds little error, and the
-* correct winner is taken from the currents that reach the pins.
 .include ../circuit/wta16.spice
 .include lib/detector.spice
 .include lib/frame.spice
 .include stim/mismatch.spice
-.param det_w=20 det_l=20
+.param det_w=20 det_l=20 $ large detectors; the correct winner is taken from the currents at the pins
 .tran 20n {t_stop}
 
 .control

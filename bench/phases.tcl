@@ -1,13 +1,3 @@
-# Stimulus schedules of the macro testbenches. bench/stimulus.tcl types them
-# out as PWL sources and the post scripts judge the outputs against them.
-# Times in us, currents in nA. A phase runs until the next one starts; the
-# last entry of a schedule only marks the end of the run.
-#   start   phase start
-#   pd      power-down level during the phase (1 asserted)
-#   in      the sixteen input currents
-#   expect  channel that must win by the end of the phase, "none" where no
-#           output may be asserted, "any" where the outcome is only reported
-
 namespace eval phases {
     variable edge_us 0.1
     variable schedule
@@ -22,6 +12,10 @@ proc phases::scene {rest args} {
     return $currents
 }
 
+# A phase runs from start (us) until the next one begins, and the last entry only
+# marks the end of the run. Currents are in nA. expect is the channel that must
+# win by the phase's end, "none" where no output may be asserted, or "any" where
+# the outcome is only reported.
 proc phases::phase {start pd currents expect {name ""}} {
     return [dict create start $start pd $pd in $currents expect $expect name $name]
 }

@@ -1,5 +1,4 @@
 * powerdown: supply current with pd asserted and the detectors pulling
-* The figure is I(vdda) alone, because no input current can reach vdda here.
 .include ../circuit/wta16.spice
 .include lib/detector.spice
 .include lib/frame.spice

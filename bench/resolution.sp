@@ -1,5 +1,4 @@
 * resolution: 2% and 0.5% leads at 200 nA on an edge and a middle channel
-* Each case wakes from power-down with its lead already applied.
 .include ../circuit/wta16.spice
 .include lib/detector.spice
 .include lib/frame.spice

@@ -1,7 +1,4 @@
 #!/usr/bin/env tclsh
-# Types out the regular parts of the macro testbenches: bench/stim/NAME.spice
-# from the schedules in bench/phases.tcl, bench/lib/frame.spice and
-# bench/lib/readout.spice.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here phases.tcl]

@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Types out circuit/wta16.spice, the analog top.
 
 set here [file dirname [file normalize [info script]]]
 

@@ -1,5 +1,3 @@
-* wta_rowamp: common-gate row amplifier with keep-alive sink
-
 .subckt wta_rowamp vssa in d vcg nib
 
 * CG; carries I_in + I_B, holds in near 0.13 V; 1/gm with the 1 pF row line stays under 0.2 us

@@ -1,12 +1,10 @@
-# Runs every tests/*.test.tcl and closes with the count line.
-# A case named in tests/misses.txt may fail without failing the run; it is
-# still printed as a miss.
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 set passed 0
 set failed 0
 set missed 0
 set known {}
+# A case named in tests/misses.txt may fail without failing the run, and is
+# printed as a miss.
 set misses_file [file join $root tests misses.txt]
 if {[file exists $misses_file]} {
     set channel [open $misses_file]

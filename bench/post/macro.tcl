@@ -1,7 +1,3 @@
-# Figures of the macro testbenches from the outputs.dat that each deck writes,
-# judged against the schedule in bench/phases.tcl.
-#   tclsh bench/post/macro.tcl BENCH [FOLDER VDD]
-
 set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
 source [file join [file dirname $here] phases.tcl]

@@ -1,5 +1,3 @@
-# Waveform measurements shared by the post scripts.
-
 namespace eval measure {
     namespace export read_table read_state op_offset cross value_at loop_response loop_margin figure
 }

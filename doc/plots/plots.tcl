@@ -1,8 +1,4 @@
 #!/usr/bin/env tclsh
-# Draws the datasheet plots from a finished sign-off run with gnuplot.
-#   tclsh doc/plots/plots.tcl RUN_FOLDER LABEL
-# RUN_FOLDER is the out folder of `signoff run` (build/signoff/wta16 by
-# default); LABEL names that run in the plot titles.
 
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname [file dirname $here]] bench post measure.tcl]

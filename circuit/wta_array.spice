@@ -25,8 +25,8 @@ X14 vdda vssa csn csg d14 o14 g14 g14 nk pdb shift wta_cell
 X15 vdda vssa csn csg d15 o15 g15 g15 nk pdb shift wta_cell
 
 * T1 END DUMMIES
-XMdm0 vdda vdda vdda vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=12 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies of T1 at the row ends
-XMdm1 vdda vdda vdda vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=12 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies of T1 at the row ends
+XMdm0 vdda vdda vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.8 L=10 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ copies of one T1 finger at the row ends
+XMdm1 vdda vdda vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.8 L=10 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ copies of one T1 finger at the row ends
 
 * TAIL
 * Two W=10 L=4 halves at 100 nA per um; at this width the lvt density matches a W=20 device,

@@ -1,7 +1,11 @@
 .subckt wta_cell vdda vssa csn csg d o gb g nk pdb shift
 
 * INPUT DEVICE
-XM1 s csg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=12 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 24 um2 gives 1.7 % current sigma at 210 nA, V_SG 0.89 V at sf_cold and 310 nA
+* Two fingers of 8 um2 for the common centroid, 2.0 % current sigma at 240 nA and tt. At
+* W=0.8 the narrow-width shift leaves V_SG where a W=2 L=12 device had it (0.87 V at sf_cold
+* and 240 nA); W=1 L=8 runs 50 to 70 mV lower and raises the error to 2.3 %.
+XM1a s csg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.8 L=10 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XM1b s csg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.8 L=10 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * REGULATED CASCODE
 * The booster's source is the shared shift line, one diode drop above csn, so s sits a fixed
@@ -24,7 +28,7 @@ XM2 o d csn csn sky130_fd_pr__pfet_01v8_lvt W=12 L=0.4 nf=1 ad=3.48 as=3.48 pd=2
 * C_D is an lvt MOS capacitor to vdda rather than a MIM capacitor. It is inverted at the winner's
 * d at every corner but depleted while a loser's d rests near vdda, so a loser that starts to
 * win moves about 40 % less charge, and its value does not rise at sf_cold as MIM does.
-XMcd vdda d vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=4.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 137 fF inverted: cell loop 49 deg at fs_hot, decision 9.1 us at sf_cold
+XMcd vdda d vdda vdda sky130_fd_pr__pfet_01v8_lvt W=2.8 L=4.5 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 96 fF inverted: cell loop 50 deg at fs_hot, decision 8.1 us at sf_cold
 Cwd d vssa 10f $ estimated wire load
 
 * POWER-DOWN

@@ -1,9 +1,9 @@
 .subckt wta_cell vdda vssa csn csg d o gb g nk pdb shift
 
 * INPUT DEVICE
-* Two fingers of 8 um2 for the common centroid, 2.0 % current sigma at 240 nA and tt. At
-* W=0.8 the narrow-width shift leaves V_SG where a W=2 L=12 device had it (0.87 V at sf_cold
-* and 240 nA); W=1 L=8 runs 50 to 70 mV lower and raises the error to 2.3 %.
+* Two fingers of 8 um2 for the common centroid give 2.0 % current sigma at 240 nA and tt.
+* W/L stays that of a W=2 L=12 device, and so does V_SG within 10 mV (0.87 V at sf_cold and
+* 240 nA). W=1 L=8 fingers run 50 to 70 mV lower and raise the error to 2.3 %.
 XM1a s csg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.8 L=10 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XM1b s csg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.8 L=10 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 

@@ -181,3 +181,34 @@ Cascode variants under the booster
    output conductance and their T2 leakage doubled. More shift diodes, a
    narrower booster, a booster body on s and a longer booster each moved the
    winner's current by too little to matter.
+
+T1 area alone against the decision time
+   The decision time at sf_cold was 9.76 us, which left the drawn array about
+   0.24 us. T1 was split into two W=0.8 L=10 fingers (16 um2 against 24 um2)
+   with C_D unchanged. The cell loop rose from 47.4 to 56.9 degrees at fs_hot,
+   because the smaller gates unload csn, but the decision took 9.88 us at
+   sf_cold, since the slew of the new winner's d is set by C_D. The fingering
+   was kept and the margin it freed was spent on C_D. These figures and the
+   two entries below come from ``signoff sim`` (decision at sf_cold,
+   cell_loop at fs_hot) on scratch copies of the cell and array.
+
+C_D against the freed loop margin
+   With the 16 um2 T1, the MOS C_D was narrowed at L=4.5. W=3.2 gave 52.8
+   degrees at fs_hot and 8.72 us at sf_cold, W=2.8 gave 50.2 degrees and
+   8.14 us, and W=2.4 gave 47.2 degrees and 7.55 us. The last leaves too
+   little for the extracted csn, which we budget at about 0.15 pF (48.7
+   degrees with W=2.8). W=2.8, about 96 fF inverted, is used. It gives
+   7.98 us at ss, 1.62 V and 0 C (a scratch configuration that adds that
+   corner), and 8.93 us at sf_cold with 10 fF more on every d and 5 fF more
+   on every s.
+
+Shorter T1 fingers
+   Two W=1 L=8 fingers have the same area as two W=0.8 L=10 fingers but 1.5
+   times the W/L. In DC sweeps of the device (plain ngspice, 240 nA) their
+   V_SG is 50 to 70 mV lower at the three corners and gm/I at tt rises from
+   7.2 to 8.5 per volt, so the current error rises from 2.0 to 2.3 % sigma.
+   With C_D at W=2.8 they gave 7.84 us at sf_cold and 48.0 degrees at
+   fs_hot. The thinner matching and loop margins buy less than a smaller C_D
+   does, so the fingers are W=0.8 L=10, which keep the W/L of the former
+   W=2 L=12 device and its V_SG within 10 mV. Between these widths the
+   current per um moves only about 10 mV of V_SG.

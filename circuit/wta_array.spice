@@ -25,8 +25,11 @@ X14 vdda vssa csn csg d14 o14 g14 g14 nk pdb shift wta_cell
 X15 vdda vssa csn csg d15 o15 g15 g15 nk pdb shift wta_cell
 
 * T1 END DUMMIES
-XMdm0 vdda vdda vdda vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=12 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies of T1 at the row ends
-XMdm1 vdda vdda vdda vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=12 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies of T1 at the row ends
+* copies of a T1 finger at both ends of both finger rows
+XMdm0 vdda vdda vdda vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=12 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdm1 vdda vdda vdda vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=12 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdm2 vdda vdda vdda vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=12 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdm3 vdda vdda vdda vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=12 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TAIL
 * Two W=10 L=4 halves at 100 nA per um; at this width the lvt density matches a W=20 device,
@@ -53,14 +56,5 @@ XMsd8 csn csn shift shift sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.
 * POWER-DOWN
 XMpc csn pdb vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls csn to vdda
 XMps shift pdb vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls shift to vdda
-
-* WIRING
-Cwcsn csn vssa 40f $ estimated wire load
-Cwcsg csg vssa 30f $ estimated wire load
-Cwshift shift vssa 30f $ estimated wire load
-Cwnk nk vssa 30f $ estimated wire load
-Cwptail ptail vssa 10f $ estimated wire load
-Cwpcas pcas vssa 10f $ estimated wire load
-Cwpdb pdb vssa 20f $ estimated wire load
 
 .ends wta_array

@@ -1,7 +1,10 @@
 .subckt wta_cell vdda vssa csn csg d o gb g nk pdb shift
 
 * INPUT DEVICE
-XM1 s csg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=12 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 24 um2 gives 1.7 % current sigma at 210 nA, V_SG 0.89 V at sf_cold and 310 nA
+* Two fingers of 12 um2 each give 1.7 % current sigma at 210 nA and V_SG 0.89 V at sf_cold and 310 nA.
+* They sit in mirrored rows of the array, so every channel has its centroid at the array's centre.
+XM1a s csg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=12 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1b s csg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=12 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * REGULATED CASCODE
 * The booster's source is the shared shift line, one diode drop above csn, so s sits a fixed
@@ -25,7 +28,6 @@ XM2 o d csn csn sky130_fd_pr__pfet_01v8_lvt W=12 L=0.4 nf=1 ad=3.48 as=3.48 pd=2
 * d at every corner but depleted while a loser's d rests near vdda, so a loser that starts to
 * win moves about 40 % less charge, and its value does not rise at sf_cold as MIM does.
 XMcd vdda d vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=4.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 137 fF inverted: cell loop 49 deg at fs_hot, decision 9.1 us at sf_cold
-Cwd d vssa 10f $ estimated wire load
 
 * POWER-DOWN
 XMpd d pdb vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds d at vdda so T2 stays off

@@ -58,11 +58,12 @@ proc via2 {x y} {square m2 $x $y 0.37; square m3 $x $y 0.5; square via2 $x $y 0.
 proc via3 {x y} {square m3 $x $y 0.5; square m4 $x $y 0.5; square via3 $x $y 0.32}
 
 # Ties a strip of diffusion to metal 1 (nsd for an n-well, psd for the substrate).
-proc tap {type x1 x2 y} {
+proc tap {type x1 x2 y {metal 1}} {
     set contact [dict get {nsd nsc psd psc} $type]
     rect $type $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
     rect $contact [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
     rect li [expr {$x1 + 0.02}] [expr {$y - 0.085}] [expr {$x2 - 0.02}] [expr {$y + 0.085}]
+    if {!$metal} return
     rect viali [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
     rect m1 [expr {$x1 + 0.05}] [expr {$y - 0.15}] [expr {$x2 - 0.05}] [expr {$y + 0.15}]
 }
@@ -139,7 +140,7 @@ foreach v {cb_x1 cb_y1 cb_x2 cb_y2} {set $v [expr {[set $v] / 200.0}]}
 # holds cell i and its row 0 finger. Rows run from y = 0 downwards.
 load wta_array
 set last [expr {$channels + 1}]
-set p [expr {max(2.5, $t1_w + 1.5, $tc_l + 2.0, $t2_l + 2.0, ($cb_x2 - $cb_x1 + 0.4) / 3.0, ($cd_l + 1.3) / 3.0)}]
+set p [expr {max(2.3, $t1_w + 1.3, $tc_l + 2.0, $t2_l + 2.0, ($cb_x2 - $cb_x1 + 0.4) / 3.0, ($cd_l + 1.3) / 3.0)}]
 proc X {column} {global p; return [expr {$column * $p}]}
 set left [expr {-$p / 2.0}]
 set right [expr {[X $last] + $p / 2.0}]
@@ -149,6 +150,7 @@ set sline [expr {$tc_l / 2.0 + 0.145}]
 set csn_x [expr {[X 0] + $gline}]
 set shift_x [expr {[X $last] + $gline}]
 set track_pitch 0.65
+set band_margin 1.0            ;# csg bar to the nearest s track
 
 # Supply straps at both edges, and the csg strap on the left
 set vdda_left [list [expr {$left - 1.6}] [expr {$left - 0.8}]]
@@ -165,6 +167,19 @@ proc supply_rail {net y1 y2} {
     set y [expr {($y1 + $y2) / 2.0}]
     foreach x [list [expr {$a + 0.4}] [expr {$b - 0.4}]] {
         via1 $x $y
+    }
+}
+
+# Neighbouring s tracks alternate between metal 3 and 4 to halve their coupling
+proc track_layer {channel} {return [expr {$channel % 2 ? "m4" : "m3"}]}
+
+proc track_via {channel x y} {
+    square m2 $x $y 0.37
+    square via2 $x $y 0.28
+    if {[track_layer $channel] eq "m4"} {
+        rect m3 [expr {$x - 0.36}] [expr {$y - 0.17}] [expr {$x + 0.36}] [expr {$y + 0.17}]
+        rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+        rect via3 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
     }
 }
 
@@ -190,8 +205,8 @@ set y_even [expr {-($hl + 1.5)}]
 tap nsd [expr {$left + 0.3}] [expr {$right - 0.3}] [expr {$y_even + $hl + 0.9}]
 set pass_tracks {}
 for {set pair 0} {$pair < $t1_fingers / 2} {incr pair} {
-    set first_track [expr {$y_even - $hl - 1.35}]
-    set y_odd [expr {$first_track - ($channels - 1) * $track_pitch - 1.35 - $hl}]
+    set first_track [expr {$y_even - $hl - 1.12 - $band_margin}]
+    set y_odd [expr {$first_track - ($channels - 1) * $track_pitch - 1.12 - $band_margin - $hl}]
     foreach row [list [expr {2 * $pair}] [expr {2 * $pair + 1}]] yc [list $y_even $y_odd] {
         set side [expr {$row % 2 == 0 ? -1 : 1}]
         set drain [expr {$yc + $side * $hl}]
@@ -219,31 +234,37 @@ for {set pair 0} {$pair < $t1_fingers / 2} {incr pair} {
             set track_y [expr {$first_track - $channel * $track_pitch}]
             via1 $drop_x [expr {$drain + $side * 0.2}]
             vwire m2 $drop_x [expr {$drain + $side * 0.2}] $track_y 0.2
-            square m2 $drop_x $track_y 0.37
-            square via2 $drop_x $track_y 0.28
+            track_via $channel $drop_x $track_y
             lappend track_x($pair,$channel) $drop_x
         }
         set bar [expr {$drain + $side * 0.75}]
         rect m1 $csg_x [expr {$bar - 0.2}] [expr {[X $channels] + $gate_out}] [expr {$bar + 0.2}]
         via1 $csg_x $bar
     }
-    # A tap in the band keeps every finger within the latch-up distance of one
+    # A tap in the band keeps every finger within the latch-up distance of one.
+    # It is tied on li and reaches metal only at the ends, away from the s tracks.
     set y_tap [expr {$first_track - ($channels - 1) * $track_pitch / 2.0}]
-    tap nsd [expr {$left + 0.3}] [expr {$right - 0.3}] $y_tap
-    supply_rail vdda [expr {$y_tap - 0.15}] [expr {$y_tap + 0.15}]
+    tap nsd [expr {$left + 0.3}] [expr {$right - 0.3}] $y_tap 0
+    foreach {a b} [list [expr {$left + 0.35}] [expr {$left + 0.9}] [expr {$right - 0.9}] [expr {$right - 0.35}]] {
+        rect viali [expr {$a + 0.05}] [expr {$y_tap - 0.085}] [expr {$b - 0.05}] [expr {$y_tap + 0.085}]
+    }
+    rect m1 [lindex $vdda_left 0] [expr {$y_tap - 0.15}] [expr {$left + 0.9}] [expr {$y_tap + 0.15}]
+    rect m1 [expr {$right - 0.9}] [expr {$y_tap - 0.15}] [lindex $vdda_right 1] [expr {$y_tap + 0.15}]
+    via1 [expr {[lindex $vdda_left 0] + 0.4}] $y_tap
+    via1 [expr {[lindex $vdda_right 1] - 0.4}] $y_tap
     for {set channel 0} {$channel < $channels} {incr channel} {
         set x [expr {[X [expr {$channel + 1}]] + $p / 2.0}]
         set track_y [expr {$first_track - $channel * $track_pitch}]
         lappend track_x($pair,$channel) $x
-        square m2 $x $track_y 0.37
-        square via2 $x $track_y 0.28
+        track_via $channel $x $track_y
         set xs [lsort -real $track_x($pair,$channel)]
-        hwire m3 [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}] $track_y 0.34
+        hwire [track_layer $channel] [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}] $track_y 0.34
         if {$pair == 0} {lappend pass_tracks $track_y}
     }
     set y_even [expr {$y_odd - 2 * $hl - 0.95}]
 }
 set rows_bottom [expr {$y_odd - $hl - 0.8}]
+set y_switch [expr {[lindex $pass_tracks end] - 0.75}]
 vwire m2 $csg_x [expr {-$hl - 1.0}] [expr {$rows_bottom + 1.0}] 0.3
 
 # CASCODES
@@ -253,7 +274,12 @@ for {set channel 0} {$channel < $channels} {incr channel} {
     set x [X [expr {$channel + 1}]]
     place wta_tc $x $y_tc
     set y_s [expr {$y_tc + $tc_w / 2.0 - 0.3}]
-    vwire m2 [expr {$x + $p / 2.0}] [lindex $pass_tracks $channel] $y_s 0.2
+    # s leaves the band on metal 2 and crosses the lower finger row on metal 3
+    set x_pass [expr {$x + $p / 2.0}]
+    vwire m2 $x_pass [lindex $pass_tracks $channel] $y_switch 0.2
+    via2 $x_pass $y_switch
+    vwire m3 $x_pass $y_switch $y_s 0.3
+    via2 $x_pass $y_s
     hwire m2 [expr {$x + $sline}] [expr {$x + $p / 2.0 + 0.1}] $y_s 0.2
     via1 [expr {$x + $sline}] $y_s
     set y_d [expr {$y_tc - $tc_w / 2.0 + 0.3}]

@@ -1,12 +1,14 @@
 * wta_array with its row amplifiers and detectors
 .include lib/detector.spice
+.include ../circuit/wta_rowamp.spice
 
 * SUPPLIES AND POWER-DOWN
 Vdd vdda 0 {vdd}
 Vss vssa 0 0
-Vpd pdsrc 0 pwl(0 {vdd} 2u {vdd} 2.1u 0)
+* A second power-down from 90 to 92 us resets every d before the 2 % lead.
+Vpd pdsrc 0 pwl(0 {vdd} 2u {vdd} 2.1u 0 90u 0 90.1u {vdd} 92u {vdd} 92.1u 0)
 Rpd pdsrc pd 1k
-Vpdb pdbsrc 0 pwl(0 0 2u 0 2.1u {vdd})
+Vpdb pdbsrc 0 pwl(0 0 2u 0 2.1u {vdd} 90u {vdd} 90.1u 0 92u 0 92.1u {vdd})
 Rpdb pdbsrc pdb 1k
 
 * BIAS REFERENCES
@@ -33,20 +35,22 @@ XMccg vcg pd vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.
 
 * STIMULUS
 * Channel 5 wins at 300 nA for the headroom check, drops to 220 nA at 40 us, and
-* channel 11 steps from 200 to 240 nA at 60 us.
-.param ton=40u tstep=60u
-Iset0 0 iset0 200n
+* channel 11 steps from 200 to 240 nA at 60 us. During the second power-down
+* both return to 200 nA and channel 0, whose s wire is the longest in the drawn
+* array, leads by 2 %.
+.param ton=40u tstep=60u tlead=90.5u
+Iset0 0 iset0 pwl(0 200n {tlead} 200n {tlead+0.1u} 204n)
 Iset1 0 iset1 200n
 Iset2 0 iset2 200n
 Iset3 0 iset3 200n
 Iset4 0 iset4 200n
-Iset5 0 iset5 pwl(0 300n {ton} 300n {ton+0.1u} 220n)
+Iset5 0 iset5 pwl(0 300n {ton} 300n {ton+0.1u} 220n {tlead} 220n {tlead+0.1u} 200n)
 Iset6 0 iset6 200n
 Iset7 0 iset7 200n
 Iset8 0 iset8 200n
 Iset9 0 iset9 200n
 Iset10 0 iset10 200n
-Iset11 0 iset11 pwl(0 200n {tstep} 200n {tstep+0.1u} 240n)
+Iset11 0 iset11 pwl(0 200n {tstep} 200n {tstep+0.1u} 240n {tlead} 240n {tlead+0.1u} 200n)
 Iset12 0 iset12 200n
 Iset13 0 iset13 200n
 Iset14 0 iset14 200n
@@ -146,8 +150,8 @@ XMo14 od14 od14 vssa vssa sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd
 XMo15 od15 od15 vssa vssa sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .control
-save all @m.xrow5.xmcg.msky130_fd_pr__nfet_01v8[vdsat] @m.xarr.x5.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-tran 10n 90u
+save all @m.xrow5.xmcg.msky130_fd_pr__nfet_01v8[vdsat]
+tran 10n 125u
 let itail = i(vo0)+i(vo1)+i(vo2)+i(vo3)+i(vo4)+i(vo5)+i(vo6)+i(vo7)+i(vo8)+i(vo9)+i(vo10)+i(vo11)+i(vo12)+i(vo13)+i(vo14)+i(vo15)
 
 * POWER-DOWN, DETECTORS PULLING
@@ -163,16 +167,13 @@ meas tran vdd_h find v(vdda) at=38u > /dev/null
 meas tran csn_h find v(csn) at=38u > /dev/null
 meas tran d_h find v(d5) at=38u > /dev/null
 meas tran in_h find v(in5) at=38u > /dev/null
-meas tran s_h find v(xarr.x5.s) at=38u > /dev/null
 meas tran vdsat_cg find @m.xrow5.xmcg.msky130_fd_pr__nfet_01v8[vdsat] at=38u > /dev/null
-meas tran vdsat_t1 find @m.xarr.x5.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=38u > /dev/null
 meas tran iwin find i(vo5) at=38u > /dev/null
 meas tran iall find itail at=38u > /dev/null
 let vsg_t1_v = vdd_h - csn_h
 let vsg_t2_v = csn_h - d_h
 let vds_cg_v = d_h - in_h
 let cg_margin_mv = (vds_cg_v - vdsat_cg)*1000
-let t1_sat_margin_mv = (vdd_h - s_h - vdsat_t1)*1000
 let share = iwin/iall
 let tail_ua = iall*1e6
 let loser_d_min_v = vdd_h
@@ -189,7 +190,6 @@ echo "in_v = $&in_h"
 echo "d_win_v = $&d_h"
 echo "csn_v = $&csn_h"
 echo "cg_margin_mv = $&cg_margin_mv"
-echo "t1_sat_margin_mv = $&t1_sat_margin_mv"
 echo "share = $&share"
 echo "tail_ua = $&tail_ua"
 echo "loser_d_min_v = $&loser_d_min_v"
@@ -207,5 +207,12 @@ meas tran tnew when i(vo11)=0.6*istep rise=1 from=60u > /dev/null
 meas tran told when i(vo5)=0.4*istep fall=1 from=60u > /dev/null
 let t_decision_us = (max(tnew,told) - 60u)*1e6
 echo "t_decision_us = $&t_decision_us"
+
+* 2 % LEAD AT 200 NA, WOKEN FROM POWER-DOWN
+* The winner's share of the tail, from the T2 drain ammeters only
+meas tran ilead find i(vo0) at=122u > /dev/null
+meas tran ilead_all find itail at=122u > /dev/null
+let share_2pct = ilead/ilead_all
+echo "share_2pct = $&share_2pct"
 .endc
 .end

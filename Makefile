@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL := rtl/wta_clock_gate.sv rtl/wta_readout.sv rtl/wta_readout_cosim.sv
 
-.PHONY: all rtl typeout check-typeout lint unit sim signoff test clean
+.PHONY: all rtl typeout check-typeout lint unit layout plots-layout sim signoff test clean
 
 all: rtl typeout
 
@@ -29,21 +29,35 @@ typeout:
 check-typeout: typeout
 	git diff --exit-code -- circuit/wta16.spice bench/stim bench/lib/frame.spice bench/lib/readout.spice
 
+# LAYOUT
+# Magic exits cleanly even when the script stops on an error, so the GDS is
+# removed first and must exist afterwards.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/wta_array.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wta_array.tcl < /dev/null
+	test -f build/layout/wta_array.gds
+
+plots-layout: layout
+	$(PYTHON_EXE) doc/plots/array.py build/layout/wta_array.gds doc/plots/array.png
+
 # MEASUREMENT TESTS
 unit:
 	tclsh tests/run.tcl
 
 # ONE BENCH AT ONE CORNER
-sim: rtl
+sim: rtl layout
 	signoff sim -j $(JOBS) signoff/wta16.toml $(BENCH) --corner $(CORNER)
 
 # SIGN-OFF, EVERY CONFIGURATION
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run -j $(JOBS) $$config || status=1; \
 	done; exit $$status
 
-test: check-typeout rtl lint unit signoff
+test: check-typeout rtl lint unit layout signoff
 
 clean:
 	rm -rf build

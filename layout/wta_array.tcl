@@ -145,9 +145,9 @@ proc X {column} {global p; return [expr {$column * $p}]}
 set left [expr {-$p / 2.0}]
 set right [expr {[X $last] + $p / 2.0}]
 set dline -0.55                ;# d, from each column centre
-set gline 1.0                  ;# gb, and csn and shift in the end columns
+set gline 1.0                  ;# gb, and shift in the last column
 set sline [expr {$tc_l / 2.0 + 0.145}]
-set csn_x [expr {[X 0] + $gline}]
+set csn_x [expr {[X 0] - 0.3}]   ;# away from the first d line
 set shift_x [expr {[X $last] + $gline}]
 set track_pitch 0.65
 set band_margin 1.0            ;# csg bar to the nearest s track

@@ -181,3 +181,56 @@ Cascode variants under the booster
    output conductance and their T2 leakage doubled. More shift diodes, a
    narrower booster, a booster body on s and a longer booster each moved the
    winner's current by too little to matter.
+
+Layout
+------
+
+The figures in this section come from ``signoff run signoff/wta_array.toml
+--only drc,lvs`` and ``signoff extract signoff/wta_array.toml`` on
+layout/wta_array.tcl as it was at that step, so they describe the drawn array
+and not the schematic.
+
+C_D strips chained in series
+   C_D was first drawn across the column with its gate vertical, and each
+   C_D's source strip was bridged on metal 1 to the drain strip of the next
+   C_D in its row. The bridges put the sixteen capacitors in series between
+   the row ends, and netgen found vdda short of 26 source and drain terminals.
+   C_D is now turned so its source and drain face vdda rails above and below
+   its row, and the gate strip lies under the d line.
+
+MIM via stacks too close to the plates
+   gb reached each MIM's top plate through a via stack 0.55 um above the
+   bottom plate. KLayout flagged capm.2b_a (1.2 um from a bottom plate to
+   other metal 3) and Magic capm.11 (1.34 um from the capacitor) at every
+   stack. The stack now sits 1.2 um above the plate, which sets the MIM row
+   pitch at 7.3 um.
+
+Minimum metal 1 on the steering device
+   With L=0.4 the generator's lower gate contact of T2 carries 0.0828 um2 of
+   metal 1, under the 0.083 um2 minimum (met1.6). T2 is drawn with its upper
+   gate contact only.
+
+N-taps out of reach of the lower T1 row
+   With n-taps only above the first finger row and below the cascodes, the
+   drain ends of the lower row were more than 15 um from a tap (LU.3), and so
+   was the last C_D row. A tap runs through the s track band, tied on local
+   interconnect with metal only at the row ends so the tracks do not couple to
+   a vdda rail, and taps separate the C_D rows.
+
+Narrower column pitch
+   A column pitch of 2.3 um instead of 2.5 um shortens channel 0's s track by
+   3 um but put the gb via stacks of the MIMs within reach of the neighbouring
+   plates (capm.11, met3.3c). The pitch stays at 2.5 um.
+
+s tracks on one metal
+   With all sixteen s tracks on metal 3 at a 0.65 um pitch, channel 0's s came
+   to 15.7 fF, 4.2 fF of it to the next track. Alternating the tracks between
+   metal 3 and metal 4, moving them 1 um from the csg bars and tying the band's
+   tap on local interconnect brought it only to 14.9 fF, because most of the
+   remaining load is to csg and vdda along the 37 um track.
+
+Row amplifier missing in the array testbench
+   Under the array's own configuration only wta_array is a cell, and ngspice
+   stopped on the unknown wta_rowamp subcircuit. The testbench includes the
+   row amplifier's schematic, which the macro configuration replaces with its
+   own cell.

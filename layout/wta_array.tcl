@@ -140,7 +140,7 @@ foreach v {cb_x1 cb_y1 cb_x2 cb_y2} {set $v [expr {[set $v] / 200.0}]}
 # holds cell i and its row 0 finger. Rows run from y = 0 downwards.
 load wta_array
 set last [expr {$channels + 1}]
-set p [expr {max(2.3, $t1_w + 1.3, $tc_l + 2.0, $t2_l + 2.0, ($cb_x2 - $cb_x1 + 0.4) / 3.0, ($cd_l + 1.3) / 3.0)}]
+set p [expr {max(2.3, $t1_w + 1.3, $tc_l + 2.0, $t2_l + 2.0, ($cb_x2 - $cb_x1 + 0.4) / 3.0, ($cd_w + 1.2) / 2.0)}]
 proc X {column} {global p; return [expr {$column * $p}]}
 set left [expr {-$p / 2.0}]
 set right [expr {[X $last] + $p / 2.0}]
@@ -263,7 +263,8 @@ for {set pair 0} {$pair < $t1_fingers / 2} {incr pair} {
     }
     set y_even [expr {$y_odd - 2 * $hl - 0.95}]
 }
-set rows_bottom [expr {$y_odd - $hl - 0.8}]
+tap nsd [expr {$left + 0.3}] [expr {$right - 0.3}] [expr {$y_odd - $hl - 0.9}]
+set rows_bottom [expr {$y_odd - $hl - 1.15}]
 set y_switch [expr {[lindex $pass_tracks end] - 0.75}]
 vwire m2 $csg_x [expr {-$hl - 1.0}] [expr {$rows_bottom + 1.0}] 0.3
 
@@ -291,23 +292,14 @@ for {set channel 0} {$channel < $channels} {incr channel} {
     set d_top($channel) $y_d
     set g_top($channel) $y_g
 }
-set y_tap [expr {$y_g - 0.65}]
-tap nsd [expr {$left + 0.3}] [expr {$right - 0.3}] $y_tap
-supply_rail vdda [expr {$y_tap - 0.15}] [expr {$y_tap + 0.15}]
-lappend nwells [list $well_top [expr {$y_tap - 0.48}]]
-
-set y_sub [expr {$y_tap - 0.48 - 0.85}]
-tap psd [expr {$left + 0.3}] [expr {$right - 0.3}] $y_sub
-supply_rail vssa [expr {$y_sub - 0.15}] [expr {$y_sub + 0.15}]
+# The cascode and booster wells are tapped at their far sides, so only the
+# well spacing lies between the cascode and the booster on s.
+lappend nwells [list $well_top [expr {$y_g - 0.46}]]
 
 # BOOSTERS AND SHIFT DIODES
-set well_top [expr {$y_sub - 0.85}]
-set y_tap [expr {$well_top - 0.48}]
-tap nsd [expr {$left + 0.3}] [expr {$right - 0.3}] $y_tap
-rect m1 [expr {$left + 0.35}] [expr {$y_tap - 0.15}] [expr {$shift_x + 0.16}] [expr {$y_tap + 0.15}]
-via1 $shift_x $y_tap
-set shift_top $y_tap
-set y_mb [expr {$y_tap - 0.95 - $mb_w / 2.0}]
+set well_top [expr {$y_g - 0.46 - 1.37}]
+set shift_well_top $well_top
+set y_mb [expr {$well_top - 0.73 - $mb_w / 2.0}]
 set y_mbc [expr {$y_mb - $mb_w / 2.0 - 0.6 - $mbc_w / 2.0}]
 set y_bus [expr {$y_mb - $mb_w / 2.0 + 0.35}]
 set mb_sd [expr {$mb_l / 2.0 + 0.145}]
@@ -321,7 +313,7 @@ for {set channel 0} {$channel < $channels} {incr channel} {
     via1 [expr {$x + $sline}] $y_gate
     vwire m2 [expr {$x + $sline}] $s_top($channel) $y_gate 0.2
     via1 [expr {$x + $mb_sd}] $y_bus
-    via2 [expr {$x + $mb_sd}] $y_bus
+    set shift_drop($channel) [expr {$x + $mb_sd}]
     rect m1 [expr {$x - max($mb_sd, $mbc_sd) - 0.115}] [expr {$y_mb - $mb_w / 2.0 + 0.1}] \
         [expr {$x - min($mb_sd, $mbc_sd) + 0.115}] [expr {$y_mbc + $mbc_w / 2.0 - 0.1}]
     rect m1 [expr {$x + $mbc_sd - 0.115}] [expr {$y_mbc - 0.15}] [expr {$x + $gline}] [expr {$y_mbc + 0.15}]
@@ -330,8 +322,6 @@ for {set channel 0} {$channel < $channels} {incr channel} {
     rect m1 [expr {$x + $dline}] [expr {$y_gate - 0.115}] $x [expr {$y_gate + 0.115}]
     via1 [expr {$x + $dline}] $y_gate
 }
-hwire m3 [expr {[X 1] - 0.3}] [expr {$shift_x + 0.25}] $y_bus 0.5
-via2 $shift_x $y_bus
 
 # Diode-connected: the gate strips run up into the csn rail over the drains
 set y_sd [expr {$y_mbc - $mbc_w / 2.0 - 1.58 - $sd_l / 2.0}]
@@ -354,7 +344,39 @@ set y_tap [expr {$y_sd - $sd_l / 2.0 - 0.9}]
 tap nsd [expr {$left + 0.3}] [expr {$right - 0.3}] $y_tap
 rect m1 [expr {$left + 0.35}] [expr {$y_tap - 0.15}] [expr {$shift_x + 0.16}] [expr {$y_sd - $sd_l / 2.0 - 0.15}]
 via1 $shift_x $y_tap
+set shift_top $y_tap
+for {set channel 0} {$channel < $channels} {incr channel} {
+    vwire m2 $shift_drop($channel) $y_bus $y_tap 0.2
+    via1 $shift_drop($channel) $y_tap
+}
 lappend nwells [list $well_top [expr {$y_tap - 0.48}]]
+
+# BOOSTER CAPACITORS
+# Three staggered rows over the boosters and the I_K sinks, since one MIM is
+# wider than a column. Each takes gb through a via stack far enough above its
+# plate for the MIM rules.
+set cb_pitch [expr {$cb_y2 - $cb_y1 + 2.9}]
+set cb_dx [expr {$gline - ($cb_x1 + 0.2 + $cb_w - 0.5)}]
+for {set row 0} {$row < 3} {incr row} {
+    set y [expr {$shift_well_top - $cb_y2 - 0.35 - $row * $cb_pitch}]
+    set plate [lindex $vssa_left 0]
+    for {set column [expr {$row + 1}]} {$column <= $channels} {incr column 3} {
+        set x [X $column]
+        set xc [expr {$x + $cb_dx}]
+        box values 0 0 0 0
+        getcell wta_cb child 0 0 parent [grid $xc]um [grid $y]um
+        rect m3 $plate [expr {$y - 0.3}] [expr {$xc + $cb_x1}] [expr {$y + 0.3}]
+        set plate [expr {$xc + $cb_x2}]
+        set y_stack [expr {$y + $cb_y2 + 1.45}]
+        via2 [expr {$x + $gline}] $y_stack
+        via3 [expr {$x + $gline}] $y_stack
+        vwire m4 [expr {$x + $gline}] [expr {$y + $cb_l / 2.0 - 0.3}] $y_stack 0.3
+    }
+    rect m3 $plate [expr {$y - 0.3}] [lindex $vssa_right 1] [expr {$y + 0.3}]
+    foreach x [list [expr {[lindex $vssa_left 0] + 0.4}] [expr {[lindex $vssa_right 1] - 0.4}]] {
+        via2 $x $y
+    }
+}
 
 # I_K SINKS
 set y_sub [expr {$y_tap - 0.48 - 0.85}]
@@ -399,6 +421,7 @@ for {set column 0} {$column <= $last} {incr column} {
     rect m1 [expr {$x - $w / 2.0}] [expr {$y_pg + $l / 2.0 + 0.16}] \
         [expr {$to + 0.16}] [expr {$y_pg + $l / 2.0 + 0.48}]
     via1 $to [expr {$y_pg + $l / 2.0 + 0.32}]
+    if {$column > 0 && $column < $last} {set g_bottom([expr {$column - 1}]) [expr {$y_pg + $l / 2.0 + 0.32}]}
     if {$column > 0} {
         rect m1 [expr {$previous}] [expr {$y_pg - 0.15}] [expr {$x - $w / 2.0 - 0.16}] [expr {$y_pg + 0.15}]
     }
@@ -421,46 +444,29 @@ via1 $pdb_x $y_pd
 label_port pdb m2 [expr {$pdb_x - 0.1}] $y_pd [expr {$pdb_x + 0.1}] $y_pg
 supply_rail vdda [expr {$y_pd - $mpd_l / 2.0 - 0.8}] [expr {$y_pd - $mpd_l / 2.0 - 0.15}]
 
-# C_D AND BOOSTER CAPACITORS
-# Three staggered rows, since one MIM is wider than a column. C_D lies across
-# the column with its gate strip under the d line. Each MIM sits over C_D and
-# takes gb through a via stack far enough above its plate for the MIM rules.
-set cd_half [expr {max($cd_l / 2.0 + 0.8, ($cb_y2 - $cb_y1) / 2.0)}]
-set cd_pitch [expr {max($cd_l + 1.9, $cb_y2 - $cb_y1 + 2.9)}]
+# C_D
+# C_D lies across the column with its gate strip under the d line, in two or
+# three staggered rows as its width allows. Taps between the rows merge with
+# their vdda rails.
+set cd_rows [expr {2 * $p >= $cd_w + 1.2 - 1e-6 ? 2 : 3}]
+set cd_half [expr {$cd_l / 2.0 + 0.8}]
+set cd_pitch [expr {$cd_l + 1.9}]
 set cd_dx [expr {$dline + $cd_w / 2.0 + 0.32}]
-set cb_dx [expr {$gline - ($cb_x1 + 0.2 + $cb_w - 0.5)}]
-set y_cd0 [expr {$y_pd - $mpd_l / 2.0 - 0.8 - 0.4 - max($cd_half, $cb_y2 + 1.7)}]
-for {set row 0} {$row < 3} {incr row} {
+set y_cd0 [expr {$y_pd - $mpd_l / 2.0 - 0.8 - 0.4 - $cd_half}]
+for {set row 0} {$row < $cd_rows} {incr row} {
     set y [expr {$y_cd0 - $row * $cd_pitch}]
     supply_rail vdda [expr {$y + $cd_l / 2.0 + 0.15}] [expr {$y + $cd_l / 2.0 + 0.8}]
     supply_rail vdda [expr {$y - $cd_l / 2.0 - 0.8}] [expr {$y - $cd_l / 2.0 - 0.15}]
-    set plate [lindex $vssa_left 0]
-    for {set column [expr {$row + 1}]} {$column <= $channels} {incr column 3} {
+    for {set column [expr {$row + 1}]} {$column <= $channels} {incr column $cd_rows} {
         set x [X $column]
         place wta_cd [expr {$x + $cd_dx}] $y 90
         via1 [expr {$x + $dline}] $y
-        set xc [expr {$x + $cb_dx}]
-        box values 0 0 0 0
-        getcell wta_cb child 0 0 parent [grid $xc]um [grid $y]um
-        rect m3 $plate [expr {$y - 0.3}] [expr {$xc + $cb_x1}] [expr {$y + 0.3}]
-        set plate [expr {$xc + $cb_x2}]
-        set y_stack [expr {$y + $cb_y2 + 1.45}]
-        via2 [expr {$x + $gline}] $y_stack
-        via3 [expr {$x + $gline}] $y_stack
-        vwire m4 [expr {$x + $gline}] [expr {$y + $cb_l / 2.0 - 0.3}] $y_stack 0.3
-        set g_bottom([expr {$column - 1}]) $y_stack
     }
-    rect m3 $plate [expr {$y - 0.3}] [lindex $vssa_right 1] [expr {$y + 0.3}]
-    if {$row < 2} {
-        set y_tap [expr {$y - $cd_pitch / 2.0}]
-        tap nsd [expr {$left + 0.3}] [expr {$right - 0.3}] $y_tap
-        supply_rail vdda [expr {$y_tap - 0.15}] [expr {$y_tap + 0.15}]
-    }
-    foreach x [list [expr {[lindex $vssa_left 0] + 0.4}] [expr {[lindex $vssa_right 1] - 0.4}]] {
-        via2 $x $y
+    if {$row < $cd_rows - 1} {
+        tap nsd [expr {$left + 0.3}] [expr {$right - 0.3}] [expr {$y - $cd_pitch / 2.0}]
     }
 }
-set y_cd_last [expr {$y_cd0 - 2 * $cd_pitch}]
+set y_cd_last [expr {$y_cd0 - ($cd_rows - 1) * $cd_pitch}]
 
 # TAIL
 # Both halves share the top rail and the ptail bridge; the cascode hangs under

@@ -123,7 +123,7 @@ device wta_mpg sky130_fd_pr__pfet_01v8 $mpg_w $mpg_l
 device wta_mpd sky130_fd_pr__pfet_01v8 $mpd_w $mpd_l
 device wta_mpc sky130_fd_pr__pfet_01v8 $mpc_w $mpc_l
 device wta_mps sky130_fd_pr__pfet_01v8 $mps_w $mps_l
-device wta_cd $lvt $cd_w $cd_l
+device wta_cd $lvt $cd_w $cd_l topc 0
 device wta_tail $lvt $tail_w $tail_l
 device wta_casc $lvt $casc_w $casc_l
 device wta_t2 $lvt $t2_w $t2_l botc 0

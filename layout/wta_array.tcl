@@ -275,11 +275,13 @@ for {set channel 0} {$channel < $channels} {incr channel} {
     set x [X [expr {$channel + 1}]]
     place wta_tc $x $y_tc
     set y_s [expr {$y_tc + $tc_w / 2.0 - 0.3}]
-    # s leaves the band on metal 2 and crosses the lower finger row on metal 3
+    # s leaves the band on metal 2 and crosses the lower finger row on metal 4
     set x_pass [expr {$x + $p / 2.0}]
     vwire m2 $x_pass [lindex $pass_tracks $channel] $y_switch 0.2
     via2 $x_pass $y_switch
-    vwire m3 $x_pass $y_switch $y_s 0.3
+    via3 $x_pass $y_switch
+    vwire m4 $x_pass $y_switch $y_s 0.3
+    via3 $x_pass $y_s
     via2 $x_pass $y_s
     hwire m2 [expr {$x + $sline}] [expr {$x + $p / 2.0 + 0.1}] $y_s 0.2
     via1 [expr {$x + $sline}] $y_s

@@ -265,7 +265,7 @@ for {set pair 0} {$pair < $t1_fingers / 2} {incr pair} {
 }
 tap nsd [expr {$left + 0.3}] [expr {$right - 0.3}] [expr {$y_odd - $hl - 0.9}]
 set rows_bottom [expr {$y_odd - $hl - 1.15}]
-set y_switch [expr {[lindex $pass_tracks end] - 0.75}]
+set y_switch [expr {[lindex $pass_tracks end] - 0.85}]
 vwire m2 $csg_x [expr {-$hl - 1.0}] [expr {$rows_bottom + 1.0}] 0.3
 
 # CASCODES

@@ -34,7 +34,6 @@ set mps_w        0.42  ;# shift pull-up
 set mps_l        0.5
 
 set gds_out build/layout/wta_array.gds
-if {[info exists env(WTA_ARRAY_GDS)]} {set gds_out $env(WTA_ARRAY_GDS)}
 
 # DRAWING PRIMITIVES
 proc grid {value} {return [expr {round($value * 200.0) / 200.0}]}
@@ -261,11 +260,12 @@ for {set pair 0} {$pair < $t1_fingers / 2} {incr pair} {
         hwire [track_layer $channel] [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}] $track_y 0.34
         if {$pair == 0} {lappend pass_tracks $track_y}
     }
-    set y_even [expr {$y_odd - 2 * $hl - 0.95}]
+    set band_bottom [expr {$first_track - ($channels - 1) * $track_pitch}]
+    tap nsd [expr {$left + 0.3}] [expr {$right - 0.3}] [expr {$y_odd - $hl - 0.9}]
+    set y_even [expr {$y_odd - 2 * $hl - 1.75}]
 }
-tap nsd [expr {$left + 0.3}] [expr {$right - 0.3}] [expr {$y_odd - $hl - 0.9}]
 set rows_bottom [expr {$y_odd - $hl - 1.15}]
-set y_switch [expr {[lindex $pass_tracks end] - 0.85}]
+set y_switch [expr {$band_bottom - 0.85}]
 vwire m2 $csg_x [expr {-$hl - 1.0}] [expr {$rows_bottom + 1.0}] 0.3
 
 # CASCODES

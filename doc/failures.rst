@@ -234,3 +234,11 @@ Row amplifier missing in the array testbench
    stopped on the unknown wta_rowamp subcircuit. The testbench includes the
    row amplifier's schematic, which the macro configuration replaces with its
    own cell.
+
+Four T1 fingers
+   With four finger rows, the s crossing switched to metal 4 below the first
+   band and so ran through the metal 4 tracks of the second, shorting every
+   channel's s (netgen found one net with sixteen gates and seventeen
+   terminals). The switch is now below the last band. The shared vdda rail
+   between the two row pairs also left the inner rows more than 15 um from an
+   n-tap (LU.3), and a tap now sits between the pairs.

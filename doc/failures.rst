@@ -242,3 +242,17 @@ Four T1 fingers
    terminals). The switch is now below the last band. The shared vdda rail
    between the two row pairs also left the inner rows more than 15 um from an
    n-tap (LU.3), and a tap now sits between the pairs.
+
+Decision time after extraction
+   With the drawn array in the macro, the decision at sf_cold takes 10.27 us
+   (``signoff sim -j 2 signoff/wta16.toml decision --corner sf_cold``,
+   extracted), against 9.16 us for the same testbench on the schematic
+   without wire loads (``--schematic``). The first floorplan, with the MIMs
+   over three C_D rows at a 7.3 um pitch, put 16.5 fF on d and took 10.5 us.
+   Moving the MIMs over the boosters, C_D into two rows and dropping C_D's
+   second gate contact brought d to 12.3 to 13.3 fF. What remains is d's
+   48 um run from the cascode to T2 past the booster, pull-up, C_D and tail
+   rows, and on s (9.1 to 14.4 fF) the link between a channel's two fingers,
+   which the common centroid sets at up to fifteen column pitches. The layout
+   cannot recover the last 0.27 us, so the row stays unmet at sf_cold with the
+   present cell sizes.

@@ -245,8 +245,8 @@ Four T1 fingers
 
 Decision time after extraction
    With the drawn array in the macro, the decision at sf_cold takes 10.27 us
-   (``signoff sim -j 2 signoff/wta16.toml decision --corner sf_cold``,
-   extracted), against 9.16 us for the same testbench on the schematic
+   (``signoff sim -j 2 signoff/wta16.toml decision --corner sf_cold`` on the
+   extracted layout of commit c3759ef), against 9.16 us for the same testbench on the schematic
    without wire loads (``--schematic``). The first floorplan, with the MIMs
    over three C_D rows at a 7.3 um pitch, put 16.5 fF on d and took 10.5 us.
    Moving the MIMs over the boosters, C_D into two rows and dropping C_D's

@@ -56,7 +56,7 @@ proc via1 {x y} {square m1 $x $y 0.32; square m2 $x $y 0.32; square via1 $x $y 0
 proc via2 {x y} {square m2 $x $y 0.37; square m3 $x $y 0.5; square via2 $x $y 0.28}
 proc via3 {x y} {square m3 $x $y 0.5; square m4 $x $y 0.5; square via3 $x $y 0.32}
 
-# Ties a strip of diffusion to metal 1 (nsd for an n-well, psd for the substrate).
+# Tap strip of nsd (an n-well) or psd (the substrate) on li, and on metal 1 unless metal is 0
 proc tap {type x1 x2 y {metal 1}} {
     set contact [dict get {nsd nsc psd psc} $type]
     rect $type $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
@@ -169,7 +169,7 @@ proc supply_rail {net y1 y2} {
     }
 }
 
-# Neighbouring s tracks alternate between metal 3 and 4 to halve their coupling
+# Neighbouring s tracks alternate between metal 3 and 4, so tracks on one layer are two pitches apart
 proc track_layer {channel} {return [expr {$channel % 2 ? "m4" : "m3"}]}
 
 proc track_via {channel x y} {
@@ -303,7 +303,7 @@ set well_top [expr {$y_g - 0.46 - 1.37}]
 set shift_well_top $well_top
 set y_mb [expr {$well_top - 0.73 - $mb_w / 2.0}]
 set y_mbc [expr {$y_mb - $mb_w / 2.0 - 0.6 - $mbc_w / 2.0}]
-set y_bus [expr {$y_mb - $mb_w / 2.0 + 0.35}]
+set y_shift [expr {$y_mb - $mb_w / 2.0 + 0.35}]
 set mb_sd [expr {$mb_l / 2.0 + 0.145}]
 set mbc_sd [expr {$mbc_l / 2.0 + 0.145}]
 for {set channel 0} {$channel < $channels} {incr channel} {
@@ -314,7 +314,7 @@ for {set channel 0} {$channel < $channels} {incr channel} {
     rect m1 $x [expr {$y_gate - 0.115}] [expr {$x + $sline}] [expr {$y_gate + 0.115}]
     via1 [expr {$x + $sline}] $y_gate
     vwire m2 [expr {$x + $sline}] $s_top($channel) $y_gate 0.2
-    via1 [expr {$x + $mb_sd}] $y_bus
+    via1 [expr {$x + $mb_sd}] $y_shift
     set shift_drop($channel) [expr {$x + $mb_sd}]
     rect m1 [expr {$x - max($mb_sd, $mbc_sd) - 0.115}] [expr {$y_mb - $mb_w / 2.0 + 0.1}] \
         [expr {$x - min($mb_sd, $mbc_sd) + 0.115}] [expr {$y_mbc + $mbc_w / 2.0 - 0.1}]
@@ -348,7 +348,7 @@ rect m1 [expr {$left + 0.35}] [expr {$y_tap - 0.15}] [expr {$shift_x + 0.16}] [e
 via1 $shift_x $y_tap
 set shift_top $y_tap
 for {set channel 0} {$channel < $channels} {incr channel} {
-    vwire m2 $shift_drop($channel) $y_bus $y_tap 0.2
+    vwire m2 $shift_drop($channel) $y_shift $y_tap 0.2
     via1 $shift_drop($channel) $y_tap
 }
 lappend nwells [list $well_top [expr {$y_tap - 0.48}]]
@@ -511,7 +511,7 @@ supply_rail vssa [expr {$y_sub - 0.15}] [expr {$y_sub + 0.15}]
 # STEERING DEVICES
 set well_top [expr {$y_sub - 0.85}]
 set y_t2 [expr {$well_top - $t2_w / 2.0 - 1.0}]
-set y_bus [expr {$y_t2 + $t2_w / 4.0}]
+set y_shift [expr {$y_t2 + $t2_w / 4.0}]
 set t2_sd [expr {$t2_l / 2.0 + 0.145}]
 set y_tap [expr {$y_t2 - $t2_w / 2.0 - 0.885}]
 set bottom [expr {$y_tap - 0.48 - 0.5}]
@@ -525,16 +525,16 @@ for {set channel 0} {$channel < $channels} {incr channel} {
     vwire m2 [expr {$x + $gline}] $g_top($channel) $g_bottom($channel) 0.2
     label_port d$channel m2 [expr {$x + $dline - 0.1}] [expr {$y_gate - 0.1}] \
         [expr {$x + $dline + 0.1}] [expr {$y_gate + 0.1}]
-    via1 [expr {$x + $t2_sd}] $y_bus
-    via2 [expr {$x + $t2_sd}] $y_bus
+    via1 [expr {$x + $t2_sd}] $y_shift
+    via2 [expr {$x + $t2_sd}] $y_shift
     set y_o [expr {$y_t2 - $t2_w / 2.0 + 0.3}]
     via1 [expr {$x - $t2_sd}] $y_o
     vwire m2 [expr {$x - $t2_sd}] $y_o $bottom 0.2
     label_port o$channel m2 [expr {$x - $t2_sd - 0.1}] $bottom [expr {$x - $t2_sd + 0.1}] [expr {$bottom + 0.3}]
 }
-hwire m3 [expr {$csn_x - 0.25}] [expr {[X $channels] + $t2_sd + 0.25}] $y_bus 0.5
-via2 $csn_x $y_bus
-label_port csn m3 [expr {$csn_x - 0.25}] [expr {$y_bus - 0.25}] [expr {$csn_x + 0.25}] [expr {$y_bus + 0.25}]
+hwire m3 [expr {$csn_x - 0.25}] [expr {[X $channels] + $t2_sd + 0.25}] $y_shift 0.5
+via2 $csn_x $y_shift
+label_port csn m3 [expr {$csn_x - 0.25}] [expr {$y_shift - 0.25}] [expr {$csn_x + 0.25}] [expr {$y_shift + 0.25}]
 tap nsd [expr {$left + 0.3}] [expr {$right - 0.3}] $y_tap
 via1 $csn_x $y_tap
 lappend nwells [list $well_top [expr {$y_tap - 0.48}]]

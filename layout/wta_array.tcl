@@ -511,7 +511,7 @@ supply_rail vssa [expr {$y_sub - 0.15}] [expr {$y_sub + 0.15}]
 # STEERING DEVICES
 set well_top [expr {$y_sub - 0.85}]
 set y_t2 [expr {$well_top - $t2_w / 2.0 - 1.0}]
-set y_shift [expr {$y_t2 + $t2_w / 4.0}]
+set y_csn [expr {$y_t2 + $t2_w / 4.0}]
 set t2_sd [expr {$t2_l / 2.0 + 0.145}]
 set y_tap [expr {$y_t2 - $t2_w / 2.0 - 0.885}]
 set bottom [expr {$y_tap - 0.48 - 0.5}]
@@ -525,16 +525,16 @@ for {set channel 0} {$channel < $channels} {incr channel} {
     vwire m2 [expr {$x + $gline}] $g_top($channel) $g_bottom($channel) 0.2
     label_port d$channel m2 [expr {$x + $dline - 0.1}] [expr {$y_gate - 0.1}] \
         [expr {$x + $dline + 0.1}] [expr {$y_gate + 0.1}]
-    via1 [expr {$x + $t2_sd}] $y_shift
-    via2 [expr {$x + $t2_sd}] $y_shift
+    via1 [expr {$x + $t2_sd}] $y_csn
+    via2 [expr {$x + $t2_sd}] $y_csn
     set y_o [expr {$y_t2 - $t2_w / 2.0 + 0.3}]
     via1 [expr {$x - $t2_sd}] $y_o
     vwire m2 [expr {$x - $t2_sd}] $y_o $bottom 0.2
     label_port o$channel m2 [expr {$x - $t2_sd - 0.1}] $bottom [expr {$x - $t2_sd + 0.1}] [expr {$bottom + 0.3}]
 }
-hwire m3 [expr {$csn_x - 0.25}] [expr {[X $channels] + $t2_sd + 0.25}] $y_shift 0.5
-via2 $csn_x $y_shift
-label_port csn m3 [expr {$csn_x - 0.25}] [expr {$y_shift - 0.25}] [expr {$csn_x + 0.25}] [expr {$y_shift + 0.25}]
+hwire m3 [expr {$csn_x - 0.25}] [expr {[X $channels] + $t2_sd + 0.25}] $y_csn 0.5
+via2 $csn_x $y_csn
+label_port csn m3 [expr {$csn_x - 0.25}] [expr {$y_csn - 0.25}] [expr {$csn_x + 0.25}] [expr {$y_csn + 0.25}]
 tap nsd [expr {$left + 0.3}] [expr {$right - 0.3}] $y_tap
 via1 $csn_x $y_tap
 lappend nwells [list $well_top [expr {$y_tap - 0.48}]]

@@ -471,8 +471,8 @@ for {set row 0} {$row < $cd_rows} {incr row} {
 set y_cd_last [expr {$y_cd0 - ($cd_rows - 1) * $cd_pitch}]
 
 # TAIL
-# Both halves share the top rail and the ptail bridge; the cascode hangs under
-# the csn half so the tail node is one short strap.
+# Both halves share the top rail and the ptail bridge. The cascode hangs under
+# the csn half, so the tail node is one short strap.
 set tail_top [expr {$y_cd_last - $cd_half - 0.4}]
 set y_tail [expr {$tail_top - 0.8 - $tail_l / 2.0}]
 supply_rail vdda [expr {$y_tail + $tail_l / 2.0 + 0.15}] $tail_top

@@ -3,7 +3,8 @@
 * INPUT DEVICE
 * Two fingers of 8 um2 for the common centroid give 2.0 % current sigma at 240 nA and tt.
 * W/L stays that of a W=2 L=12 device, and so does V_SG within 10 mV (0.87 V at sf_cold and
-* 240 nA). W=1 L=8 fingers run 50 to 70 mV lower and raise the error to 2.3 %.
+* 240 nA). W=1 L=8 fingers run 50 to 70 mV lower and raise the error to 2.3 %. The fingers sit
+* in mirrored rows of the array, so every channel has its centroid at the array's centre.
 XM1a s csg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.8 L=10 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XM1b s csg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.8 L=10 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
@@ -29,7 +30,6 @@ XM2 o d csn csn sky130_fd_pr__pfet_01v8_lvt W=12 L=0.4 nf=1 ad=3.48 as=3.48 pd=2
 * d at every corner but depleted while a loser's d rests near vdda, so a loser that starts to
 * win moves about 40 % less charge, and its value does not rise at sf_cold as MIM does.
 XMcd vdda d vdda vdda sky130_fd_pr__pfet_01v8_lvt W=2.8 L=4.5 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 96 fF inverted: cell loop 50 deg at fs_hot, decision 8.1 us at sf_cold
-Cwd d vssa 10f $ estimated wire load
 
 * POWER-DOWN
 XMpd d pdb vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds d at vdda so T2 stays off

@@ -55,7 +55,7 @@ Iprobe 0 gb dc 0 ac {iac}
 .control
 set wr_singlescale
 set wr_vecnames
-save all @m.xcell.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save all @m.xcell.xm1a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 foreach case 240 020
   alterparam iwin=$case{e-9}
   alterparam chold=3p
@@ -70,7 +70,7 @@ foreach case 240 020
   op
   echo "d_op_{$case} = $&v(d)"
   echo "csn_op_{$case} = $&v(csn)"
-  let margin = (v(vdda) - v(xcell.s) - @m.xcell.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
+  let margin = (v(vdda) - v(xcell.s) - @m.xcell.xm1a.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
   echo "t1_sat_margin_{$case}_mv = $&margin"
   * The sweep starts at 10 kHz: below a few kHz d's own impedance takes over and, at fs_hot
   * with a 20 nA winner, the loop gain falls under one there without any phase risk.

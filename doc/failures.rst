@@ -243,6 +243,12 @@ Four T1 fingers
    between the two row pairs also left the inner rows more than 15 um from an
    n-tap (LU.3), and a tap now sits between the pairs.
 
+Booster testbench after the finger split
+   The booster loop testbench read T1's saturation voltage from the device
+   xm1, which the split into XM1a and XM1b removed, and every run of
+   booster_phase_margin stopped in ngspice. It reads XM1a, since the fingers
+   share s and are equal.
+
 Decision time after extraction
    With the drawn array in the macro, the decision at sf_cold takes 10.27 us
    (``signoff sim -j 2 signoff/wta16.toml decision --corner sf_cold`` on the

@@ -9,8 +9,8 @@
 .control
 set wr_singlescale
 set wr_vecnames
-save v(win0) v(win1) v(win2) v(win3) v(win4) v(win5) v(win6) v(win7) v(win8) v(win9) v(win10) v(win11) v(win12) v(win13) v(win14) v(win15) v(xdut.d5) v(xdut.d10) v(xdut.csn)
+save v(win0) v(win1) v(win2) v(win3) v(win4) v(win5) v(win6) v(win7) v(win8) v(win9) v(win10) v(win11) v(win12) v(win13) v(win14) v(win15) v(xdut.d2) v(xdut.d5) v(xdut.d10) v(xdut.csn)
 run
-wrdata outputs.dat v(win0) v(win1) v(win2) v(win3) v(win4) v(win5) v(win6) v(win7) v(win8) v(win9) v(win10) v(win11) v(win12) v(win13) v(win14) v(win15) v(xdut.d5) v(xdut.d10) v(xdut.csn)
+wrdata outputs.dat v(win0) v(win1) v(win2) v(win3) v(win4) v(win5) v(win6) v(win7) v(win8) v(win9) v(win10) v(win11) v(win12) v(win13) v(win14) v(win15) v(xdut.d2) v(xdut.d5) v(xdut.d10) v(xdut.csn)
 .endc
 .end

@@ -35,12 +35,16 @@ set phases::schedule(resolution) [list \
     [phases::phase 300 0 [phases::scene 200 7 201] any end]]
 
 # DECISION
-# Winner at 220 nA, the rest at 200 nA, then one loser steps to 240 nA.
+# Winner at 220 nA, the rest at 200 nA, then one loser steps to 240 nA. The
+# second step is taken by channel 2, whose s and d carry the most wiring in the
+# drawn array.
 set phases::schedule(decision) [list \
-    [phases::phase 0  1 [phases::scene 200 5 220] any] \
-    [phases::phase 5  0 [phases::scene 200 5 220] 5 settle] \
-    [phases::phase 45 0 [phases::scene 200 5 220 10 240] 10 step] \
-    [phases::phase 75 0 [phases::scene 200 5 220 10 240] any end]]
+    [phases::phase 0   1 [phases::scene 200 5 220] any] \
+    [phases::phase 5   0 [phases::scene 200 5 220] 5 settle] \
+    [phases::phase 45  0 [phases::scene 200 5 220 10 240] 10 step] \
+    [phases::phase 75  0 [phases::scene 200 10 220] 10 rearm] \
+    [phases::phase 95  0 [phases::scene 200 10 220 2 240] 2 step_long] \
+    [phases::phase 125 0 [phases::scene 200 10 220 2 240] any end]]
 
 # MISMATCH
 set phases::schedule(mismatch) [list \

@@ -46,35 +46,57 @@ set vdd 1.8
 set high 1.8
 
 # DECISION
-# Step at 45.05 us: the old winner falls 3 us later, the new one rises 5 us later.
-check decision_known {
-    set times [grid 75e-6]
-    set table [outputs $times \
-        v(win5) [step_wave $times 48.05e-6 $high 0] \
-        v(win10) [step_wave $times 50.05e-6 0 $high]]
-    dict get [run_figures {macro::decision $table $vdd}] t_decision_us
-} {abs($result - 5.0) < 0.11}
+# Steps at 45.05 and 95.05 us. Channel 5 falls old1 after the first, channel 10
+# rises new1 after it and falls old2 after the second, channel 2 rises new2
+# after the second.
+proc decision_table {old1 new1 old2 new2} {
+    set times [grid 125e-6]
+    set win10 {}
+    foreach t $times {
+        lappend win10 [expr {$t >= 45.05e-6 + $new1 && $t < 95.05e-6 + $old2 ? $::high : 0.0}]
+    }
+    outputs $times \
+        v(win5) [step_wave $times [expr {45.05e-6 + $old1}] $::high 0] \
+        v(win10) $win10 \
+        v(win2) [step_wave $times [expr {95.05e-6 + $new2}] 0 $::high]
+}
 
-check decision_old_later {
-    set times [grid 75e-6]
-    set table [outputs $times \
-        v(win5) [step_wave $times 52.05e-6 $high 0] \
-        v(win10) [step_wave $times 47.05e-6 0 $high]]
+check decision_known {
+    set table [decision_table 3e-6 5e-6 2e-6 4e-6]
+    set figures [run_figures {macro::decision $table $vdd}]
+    list [dict get $figures t_decision_step_us] [dict get $figures t_decision_step_long_us] [dict get $figures t_decision_us]
+} {abs([lindex $result 0] - 5.0) < 0.11 && abs([lindex $result 1] - 4.0) < 0.11 && abs([lindex $result 2] - 5.0) < 0.11}
+
+check decision_second_slower {
+    set table [decision_table 3e-6 5e-6 2e-6 7e-6]
     dict get [run_figures {macro::decision $table $vdd}] t_decision_us
 } {abs($result - 7.0) < 0.11}
 
+check decision_old_later {
+    set table [decision_table 7e-6 2e-6 1e-6 2e-6]
+    dict get [run_figures {macro::decision $table $vdd}] t_decision_us
+} {abs($result - 7.0) < 0.11}
+
+check decision_old_later_second {
+    set table [decision_table 1e-6 2e-6 6e-6 3e-6]
+    set figures [run_figures {macro::decision $table $vdd}]
+    list [dict get $figures t_new_step_long_us] [dict get $figures t_old_step_long_us] [dict get $figures t_decision_us]
+} {abs([lindex $result 0] - 3.0) < 0.11 && abs([lindex $result 1] - 6.0) < 0.11 && abs([lindex $result 2] - 6.0) < 0.11}
+
 check_error decision_never {
-    set times [grid 75e-6]
+    set times [grid 125e-6]
     set table [outputs $times v(win5) [lrepeat [llength $times] $high]]
     run_figures {macro::decision $table $vdd}
 }
 
+check_error decision_second_never {
+    set table [decision_table 3e-6 5e-6 2e-6 40e-6]
+    run_figures {macro::decision $table $vdd}
+}
+
 check_error decision_two_winners {
-    set times [grid 75e-6]
-    set table [outputs $times \
-        v(win5) [step_wave $times 48.05e-6 $high 0] \
-        v(win10) [step_wave $times 50.05e-6 0 $high] \
-        v(win3) [step_wave $times 60e-6 0 $high]]
+    set table [decision_table 3e-6 5e-6 2e-6 4e-6]
+    dict set table v(win3) [step_wave [dict get $table time] 60e-6 0 $high]
     run_figures {macro::decision $table $vdd}
 }
 

@@ -147,21 +147,36 @@ proc macro::resolution {table vdd} {
     }
 }
 
+# Every phase named step* is one decision, and the slowest one counts.
 proc macro::decision {table vdd} {
-    set span [span decision step]
-    set step [expr {[dict get $span start] + $::phases::edge_us * 0.5e-6}]
     set times [column $table time]
-    set new_rise [measure::cross $times [column $table v(win[dict get $span expect])] [expr {$vdd / 2}] rise $step]
-    set old_fall [measure::cross $times [column $table v(win[dict get $span before])] [expr {$vdd / 2}] fall $step]
-    if {$new_rise eq "" || $old_fall eq ""} {
-        error "macro: the step gave no decision (new rise '$new_rise', old fall '$old_fall')"
+    set worst ""
+    foreach span [spans decision] {
+        set name [dict get $span name]
+        if {![string match step* $name]} {
+            continue
+        }
+        set step [expr {[dict get $span start] + $::phases::edge_us * 0.5e-6}]
+        set new_rise [measure::cross $times [column $table v(win[dict get $span expect])] [expr {$vdd / 2}] rise $step]
+        set old_fall [measure::cross $times [column $table v(win[dict get $span before])] [expr {$vdd / 2}] fall $step]
+        if {$new_rise eq "" || $old_fall eq ""} {
+            error "macro: $name gave no decision (new rise '$new_rise', old fall '$old_fall')"
+        }
+        if {[winners $table [judge_time $span] $vdd] ne [list [dict get $span expect]]} {
+            error "macro: $name did not end with one correct winner"
+        }
+        set decision [expr {(max($new_rise, $old_fall) - $step) * 1e6}]
+        measure::figure t_new_${name}_us [expr {($new_rise - $step) * 1e6}]
+        measure::figure t_old_${name}_us [expr {($old_fall - $step) * 1e6}]
+        measure::figure t_decision_${name}_us $decision
+        if {$worst eq "" || $decision > $worst} {
+            set worst $decision
+        }
     }
-    if {[winners $table [judge_time $span] $vdd] ne [list [dict get $span expect]]} {
-        error "macro: the step did not end with one correct winner"
+    if {$worst eq ""} {
+        error "macro: the decision schedule has no step"
     }
-    measure::figure t_new_us [expr {($new_rise - $step) * 1e6}]
-    measure::figure t_old_us [expr {($old_fall - $step) * 1e6}]
-    measure::figure t_decision_us [expr {(max($new_rise, $old_fall) - $step) * 1e6}]
+    measure::figure t_decision_us $worst
 }
 
 proc macro::mismatch {table vdd} {

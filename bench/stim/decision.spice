@@ -1,18 +1,18 @@
 * Stimulus of the decision testbench, typed out by bench/typeout.tcl from bench/phases.tcl
 
-.param t_stop=75u
+.param t_stop=125u
 Vpdsrc pdsrc 0 pwl(0 {vdd} 5u {vdd} 5.1u 0)
 Iset0 vstim iset0 pwl(0 200n)
 Iset1 vstim iset1 pwl(0 200n)
-Iset2 vstim iset2 pwl(0 200n)
+Iset2 vstim iset2 pwl(0 200n 95u 200n 95.1u 240n)
 Iset3 vstim iset3 pwl(0 200n)
 Iset4 vstim iset4 pwl(0 200n)
-Iset5 vstim iset5 pwl(0 220n)
+Iset5 vstim iset5 pwl(0 220n 75u 220n 75.1u 200n)
 Iset6 vstim iset6 pwl(0 200n)
 Iset7 vstim iset7 pwl(0 200n)
 Iset8 vstim iset8 pwl(0 200n)
 Iset9 vstim iset9 pwl(0 200n)
-Iset10 vstim iset10 pwl(0 200n 45u 200n 45.1u 240n)
+Iset10 vstim iset10 pwl(0 200n 45u 200n 45.1u 240n 75u 240n 75.1u 220n)
 Iset11 vstim iset11 pwl(0 200n)
 Iset12 vstim iset12 pwl(0 200n)
 Iset13 vstim iset13 pwl(0 200n)

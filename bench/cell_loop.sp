@@ -116,6 +116,29 @@ Cwin13 win13 vssa 10f
 Cwin14 win14 vssa 10f
 Cwin15 win15 vssa 10f
 
+* WIRING OUTSIDE THE ARRAY, AS IN WTA16
+Cwd0 d0 vssa 5f
+Cwd1 d1 vssa 5f
+Cwd2 d2 vssa 5f
+Cwd3 d3 vssa 5f
+Cwd4 d4 vssa 5f
+Cwd5 d5 vssa 5f
+Cwd6 d6 vssa 5f
+Cwd7 d7 vssa 5f
+Cwd8 d8 vssa 5f
+Cwd9 d9 vssa 5f
+Cwd10 d10 vssa 5f
+Cwd11 d11 vssa 5f
+Cwd12 d12 vssa 5f
+Cwd13 d13 vssa 5f
+Cwd14 d14 vssa 5f
+Cwd15 d15 vssa 5f
+Cwcsn csn vssa 10f
+Cwnk nk vssa 20f
+Cwptail ptail vssa 10f
+Cwpcas pcas vssa 10f
+Cwpdb pdb vssa 20f
+
 .control
 set wr_singlescale
 set wr_vecnames

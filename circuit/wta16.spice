@@ -45,4 +45,27 @@ xout13 vdda vssa o13 win13 pstarve pd pdb wta_out
 xout14 vdda vssa o14 win14 pstarve pd pdb wta_out
 xout15 vdda vssa o15 win15 pstarve pd pdb wta_out
 
+* WIRING
+Cwd0 d0 vssa 5f $ estimated, row amplifier to the array
+Cwd1 d1 vssa 5f $ estimated, row amplifier to the array
+Cwd2 d2 vssa 5f $ estimated, row amplifier to the array
+Cwd3 d3 vssa 5f $ estimated, row amplifier to the array
+Cwd4 d4 vssa 5f $ estimated, row amplifier to the array
+Cwd5 d5 vssa 5f $ estimated, row amplifier to the array
+Cwd6 d6 vssa 5f $ estimated, row amplifier to the array
+Cwd7 d7 vssa 5f $ estimated, row amplifier to the array
+Cwd8 d8 vssa 5f $ estimated, row amplifier to the array
+Cwd9 d9 vssa 5f $ estimated, row amplifier to the array
+Cwd10 d10 vssa 5f $ estimated, row amplifier to the array
+Cwd11 d11 vssa 5f $ estimated, row amplifier to the array
+Cwd12 d12 vssa 5f $ estimated, row amplifier to the array
+Cwd13 d13 vssa 5f $ estimated, row amplifier to the array
+Cwd14 d14 vssa 5f $ estimated, row amplifier to the array
+Cwd15 d15 vssa 5f $ estimated, row amplifier to the array
+Cwcsn csn vssa 10f $ estimated, csn to csg outside the array
+Cwnk nk vssa 20f $ estimated, bias bank to the array
+Cwptail ptail vssa 10f $ estimated, bias bank to the array
+Cwpcas pcas vssa 10f $ estimated, bias bank to the array
+Cwpdb pdb vssa 20f $ estimated, bias bank to the array
+
 .ends wta16

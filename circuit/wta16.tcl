@@ -25,6 +25,20 @@ lappend lines "" "* ARRAY" \
 for {set channel 0} {$channel < 16} {incr channel} {
     lappend lines "xout$channel vdda vssa o$channel win$channel pstarve pd pdb wta_out"
 }
+
+# WIRING
+# Estimated loads of the wires between the drawn array and the blocks that are
+# not drawn yet; the array's own wiring comes from its extraction.
+lappend lines "" "* WIRING"
+for {set channel 0} {$channel < 16} {incr channel} {
+    lappend lines "Cwd$channel d$channel vssa 5f \$ estimated, row amplifier to the array"
+}
+lappend lines \
+    "Cwcsn csn vssa 10f \$ estimated, csn to csg outside the array" \
+    "Cwnk nk vssa 20f \$ estimated, bias bank to the array" \
+    "Cwptail ptail vssa 10f \$ estimated, bias bank to the array" \
+    "Cwpcas pcas vssa 10f \$ estimated, bias bank to the array" \
+    "Cwpdb pdb vssa 20f \$ estimated, bias bank to the array"
 lappend lines "" ".ends wta16"
 
 set channel [open [file join $here wta16.spice] w]

@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL := rtl/wta_clock_gate.sv rtl/wta_readout.sv rtl/wta_readout_cosim.sv
 
-.PHONY: all rtl typeout check-typeout lint unit sim signoff test clean
+.PHONY: all rtl typeout check-typeout lint unit sim signoff test crossings mismatch-corners clean
 
 all: rtl typeout
 
@@ -44,6 +44,13 @@ signoff: rtl
 	done; exit $$status
 
 test: check-typeout rtl lint unit signoff
+
+# CROSSINGS AND CORNER MISMATCH, OUTSIDE CI
+crossings: rtl
+	tclsh crossings/run.tcl crossings $(JOBS)
+
+mismatch-corners: rtl
+	tclsh crossings/run.tcl mismatch $(JOBS)
 
 clean:
 	rm -rf build

@@ -86,6 +86,10 @@ proc crossings::finish_corner {corner path} {
 }
 
 # FIGURES FROM SIGNOFF SIM
+proc crossings::finite {value} {
+    return [expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}]
+}
+
 # One line per run, "BENCH CORNER: name=value, ...", or the reason the run
 # failed in place of the figures.
 proc crossings::parse_figures {text} {
@@ -99,7 +103,7 @@ proc crossings::parse_figures {text} {
         if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$} $item -> name value]} {
             error "'$item' is not a figure"
         }
-        if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
+        if {![finite $value]} {
             error "$name is '$value'"
         }
         if {[dict exists $figures $name]} {
@@ -218,7 +222,7 @@ proc crossings::read_sample {folder} {
     set figures [dict create]
     foreach line [split [string trim $text] "\n"] {
         if {![regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} [string trim $line] -> name value] ||
-                ![string is double -strict $value] || $value != $value} {
+                ![finite $value]} {
             return [dict create status failed message "garbled line '[string trim $line]' in $path"]
         }
         dict set figures $name $value
@@ -279,6 +283,36 @@ proc crossings::mismatch_summary {samples} {
     dict set summary correct $correct
     dict set summary samples [llength $samples]
     dict set summary failed $failed
+    return $summary
+}
+
+# ONE SIGNOFF SIM CALL
+# The results of one crossing and a miss for an exit status that they do not
+# explain. signoff sim exits non-zero on a failed run or a missed row, which
+# the rows here catch as well, and anything else must not pass unseen.
+proc crossings::collect {text status corner benches rows} {
+    set found [parse_output $text $benches [list $corner]]
+    set unexplained {}
+    if {$status != 0 && ![llength [judge $found [list $corner] $benches $rows]]} {
+        lappend unexplained [list $corner "signoff sim" run "exited with status $status"]
+    }
+    return [list $found $unexplained]
+}
+
+# Summary of one corner's samples, with missed set on a yield below the
+# limit, a failed run, or an exit status that neither explains.
+proc crossings::mismatch_corner {folder corner count status} {
+    variable least_correct
+    if {[catch {mismatch_summary [read_samples $folder $corner $count]} summary]} {
+        return [dict create error "$summary (signoff sim exited with status $status)" missed 1]
+    }
+    set missed [expr {[dict get $summary correct] < $least_correct || [llength [dict get $summary failed]]}]
+    dict set summary notes {}
+    if {$status != 0 && !$missed} {
+        dict set summary notes [list "signoff sim exited with status $status"]
+        set missed 1
+    }
+    dict set summary missed $missed
     return $summary
 }
 
@@ -517,7 +551,10 @@ proc crossings::mismatch_section {summaries run} {
             lassign $failure seed message
             lappend failures [list "$corner, seed $seed" $message]
         }
-        set result [expr {$correct >= $least_correct && ![llength [dict get $summary failed]] ? "met" : "missed"}]
+        foreach note [dict get $summary notes] {
+            lappend failures [list $corner $note]
+        }
+        set result [expr {[dict get $summary missed] ? "missed" : "met"}]
         lappend body [list [literal $corner] "$correct of [dict get $summary samples]" \
             [llength [dict get $summary failed]] $lead $gap $greatest $result]
     }
@@ -607,16 +644,11 @@ proc crossings::run_crossings {jobs} {
                 lappend netlists $statement
             }
         }
-        set found [parse_output $text $benches [list $name]]
+        lassign [collect $text $status $name $benches $rows] found unexplained
         dict for {bench runs} $found {
             dict set results $bench $name [dict get $runs $name]
         }
-
-        # signoff sim exits non-zero on a failed run or a missed row, which the rows here
-        # catch as well. Anything else must not pass unseen.
-        if {$status != 0 && ![llength [judge $found [list $name] $benches $rows]]} {
-            lappend extra [list $name "signoff sim" run "exited with status $status"]
-        }
+        lappend extra {*}$unexplained
     }
 
     set names {}
@@ -636,7 +668,6 @@ proc crossings::run_mismatch {jobs} {
     variable mismatch_config
     variable mismatch_corners
     variable samples
-    variable least_correct
     variable document
     set start [clock seconds]
     set date [clock format $start -format "%Y-%m-%d %H:%M UTC" -gmt 1]
@@ -655,16 +686,8 @@ proc crossings::run_mismatch {jobs} {
                 lappend netlists $statement
             }
         }
-        if {[catch {mismatch_summary [read_samples [file join $root $out spec mismatch] $corner $samples]} summary]} {
-            set summary [dict create error "$summary (signoff sim exited with status $status)"]
-            set failed 1
-        } elseif {[dict get $summary correct] < $least_correct || [llength [dict get $summary failed]]} {
-            set failed 1
-        } elseif {$status != 0} {
-            # signoff sim exits non-zero only on a failed run or a missed yield, both caught above
-            set summary [dict create error "signoff sim exited with status $status"]
-            set failed 1
-        }
+        set summary [mismatch_corner [file join $root $out spec mismatch] $corner $samples $status]
+        set failed [expr {$failed || [dict get $summary missed]}]
         dict set summaries $corner $summary
     }
 

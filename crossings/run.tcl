@@ -408,10 +408,14 @@ proc crossings::run_sentence {run} {
         runs at once. signoff reported the netlists as: [join [dict get $run netlists] {; }]."
 }
 
-# The netlist statement of each signoff sim call, for example "Schematic of wta_bias".
+# The netlist statement of each signoff sim call, for example "Schematic of
+# wta_bias, wta_out", with the blocks sorted.
 proc crossings::netlists {text} {
     set found {}
     foreach {match statement} [regexp -all -inline -line {^Not a sign-off\. (.*); runs in } $text] {
+        if {[regexp {^(.*) of (.*)$} $statement -> kind blocks]} {
+            set statement "$kind of [join [lsort [split [string map {", " ,} $blocks] ,]] {, }]"
+        }
         lappend found $statement
     }
     return $found
@@ -454,6 +458,8 @@ proc crossings::crossings_section {corners results misses run} {
         from the end of a transient from power-down. We count a difference above 10 mV as a\
         miss, because the margin was then taken about another state than the one the macro\
         reaches. A run that failed or printed no figure is a miss."]
+    append text [paragraph "The supply, power-down, wake-up and function testbenches are not\
+        run at the crossings."]
 
     append text [heading Misses ~]
     if {![llength $misses]} {

@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL := rtl/wta_clock_gate.sv rtl/wta_readout.sv rtl/wta_readout_cosim.sv
 
-.PHONY: all rtl typeout check-typeout lint unit layout plots-layout sim signoff test clean
+.PHONY: all rtl typeout check-typeout lint unit layout plots-layout sim signoff test crossings mismatch-corners clean
 
 all: rtl typeout
 
@@ -56,6 +56,13 @@ signoff: rtl layout
 	done; exit $$status
 
 test: check-typeout rtl lint unit layout signoff
+
+# CROSSINGS AND CORNER MISMATCH, OUTSIDE CI
+crossings: rtl layout
+	tclsh crossings/run.tcl crossings $(JOBS)
+
+mismatch-corners: rtl layout
+	tclsh crossings/run.tcl mismatch $(JOBS)
 
 clean:
 	rm -rf build

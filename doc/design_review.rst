@@ -7,9 +7,10 @@ hand and from the kit's model cards; nothing was simulated in the review
 itself. We keep each finding that held, with its fix and the testbench or run
 that now covers it. The second group came from a later reading of the plan and
 was checked against the first transistor-level cut. The numbers in the
-failing cases are the reviewers' hand estimates. The figures given in a fix
-come from the schematic, from the cell testbenches run while the cell was
-designed; the current figures of every row are in the README's results.
+failing cases are the reviewers' hand estimates. In the first two tables the
+figures given in a fix come from the schematic, from the cell testbenches run
+while the cell was designed. The current figures of every row are in the
+README's results.
 
 First reading
 -------------
@@ -100,7 +101,8 @@ First reading
      - minor
      - The tail fault is a quarter ratio and must fail a named row. The
        layout fault ties a finger's drain to the neighbouring cell.
-     - not built yet: both faults come with the model and the layout
+     - ``layout_finger`` in signoff/wta_array.toml, caught by lvs; the tail
+       fault comes with the model (pending)
    * - 11
      - The decision budget used an average pull of 24 nA at typical; at ss
        the total is about 6.8 us before extraction.
@@ -152,3 +154,109 @@ Second reading
        depleted while a loser rests near vdda, and Tc is smaller; both rows
        are met at every corner.
      - ``cell_loop`` and ``decision`` at every corner
+
+Review of the first cut
+-----------------------
+
+The first cut was read again against its own runs, woken with input scenes it
+had not seen, and run at crossings of the specification's ranges, and the
+remaining plan (layout, model, logic testbench, flow) was read with it. These
+findings came out of that reading. The figures in the fixes come from the
+schematic or from the extracted array, as each says, and the runs that made
+them are named in the README, doc/failures.rst and doc/crossings.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The decision at sf_cold took 9.76 us on the schematic and about
+       9.55 us at ss, 1.62 V, 0 C. The new winner's d slews about 1.2 V on a
+       20 nA lead, so each fF that the drawn array adds to d costs about
+       60 ns, and the layout can only add.
+     - serious
+     - T1 became two W=0.8 L=10 fingers (16 um2 in place of 24 um2), which
+       unloads csn and bought cell-loop margin, spent on a smaller C_D (W=2.8,
+       about 96 fF). The schematic with its estimated loads gave 8.14 us at
+       sf_cold and 7.98 us at ss, 1.62 V, 0 C. With the array extracted the
+       decision takes 8.62 us at sf_cold, and the slowest crossing is
+       8.95 us.
+     - ``decision`` at every corner with the array extracted; the crossings
+   * - 16
+     - With the T1 fingers mirrored, the long wire of a channel is s, which
+       falls about 0.66 V when the channel wins (about 33 ns per fF). Fingers
+       side by side along their length would give channel 0 about 42 fF of s
+       wire.
+     - serious
+     - The fingers stand in two mirrored rows with the gate length vertical,
+       channels 0 to 15 in one and 15 to 0 in the other, and the s tracks run
+       between the rows. The extraction gives 8.9 to 13.9 fF on s and 12.0 to
+       12.9 fF on d, device fringe included, so s stays above the 5 fF aim.
+       The decision testbench also steps channel 2, the channel with the most
+       wiring on s and d by that weighting.
+     - ``decision`` (phase ``step_long``), extracted
+   * - 17
+     - The cell loop had 47.4 degrees at fs_hot, losing about 0.2 degrees for
+       each 1 % rise of C_csn/C_D, so the drawn csn and a smaller C_D could
+       take it under its 45 degree row.
+     - serious
+     - The smaller T1 raised the margin to 56.9 degrees before C_D was
+       narrowed. csn and csg stay separate ports of the drawn array, joined in
+       the analog top, so the loop is broken on the extraction. The extracted
+       csn carries about 155 fF, and the loop keeps 50.8 degrees at fs_hot and
+       50.5 degrees at the worst crossing.
+     - ``cell_loop`` at every corner with the array extracted; the crossings
+   * - 18
+     - The readout logic on vccd leaks about 65 to 120 nA at ff and 70 C in
+       power-down, against 50 nA, and draws about 0.9 uA at 1 MHz.
+     - serious
+     - Not built yet. A header switches the logic's supply off in
+       power-down, its outputs are clamped low and its reset is held until
+       the switched supply settles.
+     - open (``power_switch`` in signoff/pending)
+   * - 19
+     - A tail at a quarter of its ratio leaves no output asserted, so the
+       decision testbench errors and the model row fails only by crashing.
+     - serious
+     - Not built yet. The model's command bench will print its fitted I_TAIL
+       under a row of the project's own, and the fault sets the tail near 0.7
+       of its ratio so the transistors still decide.
+     - open (``fault_tail_quarter`` in signoff/pending)
+   * - 20
+     - At fs_hot the winner of a 2 % lead clears the output threshold by
+       about one threshold sigma, and the mismatch row runs at tt alone.
+     - minor
+     - The mismatch testbench's 40 seeds also run at sf_cold and fs_hot
+       outside CI. Both gave 40 of 40 on the drawn array. The least d gap was
+       268 mV at fs_hot.
+     - ``make mismatch-corners``, recorded in doc/crossings.rst
+   * - 21
+     - The array testbench probed inner nodes (x5.s, a device's vdsat), which
+       the flat, renamed extraction does not have.
+     - minor
+     - The array testbench reads the array's ports only. Its 2 % lead gives
+       the drawn array's own row, the winner's share of the tail (at least
+       0.7). T1's saturation margin is printed by ``booster_loop``.
+     - ``array`` in signoff/wta_array.toml, extracted
+   * - 22
+     - A reset test that holds X on win[] after reset would make valid X on
+       correct logic.
+     - minor
+     - Not built yet. X is to be driven only while reset or pd is asserted.
+     - open (``wta16:spec:logic_reset`` in signoff/pending)
+   * - 23
+     - The loop testbenches took their ac operating point from op and only
+       printed the transient's state beside it, so an op in the no-winner
+       state would still have given a margin.
+     - minor
+     - Both loop testbenches write the transient's end and the operating
+       point on d and csn, and the post script gives no margin and fails the
+       run when the two differ by more than 10 mV. Its tests hold a pair
+       9 mV apart that passes, pairs 11 mV apart either way that fail, the
+       worse of two cases in both orders, and a missing or garbled state.
+     - ``booster_loop`` and ``cell_loop``; tests/loop.test.tcl

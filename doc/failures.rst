@@ -291,5 +291,7 @@ Decision time after extraction
    48 um run from the cascode to T2 past the booster, pull-up, C_D and tail
    rows, and on s (9.1 to 14.4 fF) the link between a channel's two fingers,
    which the common centroid sets at up to fifteen column pitches. The layout
-   cannot recover the last 0.27 us, so the row stays unmet at sf_cold with the
-   present cell sizes.
+   could not recover the last 0.27 us with the cell sizes of that time. With
+   the W=0.8 L=10 fingers and the 96 fF C_D (see "C_D against the freed loop
+   margin") the same testbench gives 8.62 us on the extraction, and 8.95 us
+   once wta16 carries the estimated wires to the undrawn blocks.

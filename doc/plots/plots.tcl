@@ -38,7 +38,7 @@ foreach corner {tt sf_cold fs_hot} {
 gnuplot "
 set terminal pngcairo size 760,440 font ',9' noenhanced
 set output '[file join $here decision.png]'
-set title \"Decision: channel 10 steps to 240 nA against a 220 nA winner\\n$label, schematic\"
+set title \"Decision: channel 10 steps to 240 nA against a 220 nA winner\\n$label\"
 set xlabel 'time after the input step (us)'
 set ylabel 'cell drain d (V)'
 set key outside right
@@ -67,7 +67,7 @@ foreach corner {tt sf_cold fs_hot} {
 gnuplot "
 set terminal pngcairo size 760,440 font ',9' noenhanced
 set output '[file join $here cell_loop.png]'
-set title \"Cell loop gain, broken at csn\\n$label, schematic\"
+set title \"Cell loop gain, broken at csn\\n$label\"
 set logscale x
 set xlabel 'frequency (Hz)'
 set ylabel 'gain (dB)'

@@ -2,6 +2,20 @@
 
 fleet-winner is a 16-input current-mode winner-take-all hard macro for an always-on vision sensor, built in SKY130. Sixteen region-activity currents from the pixel array's motion detectors (0 to 300 nA, drawn out of the input pins) come in. The macro finds the largest and reports it as a one-hot word `win[15:0]`, a registered 4-bit `index` and a `valid` flag, so the main readout wakes only the most active window. It runs from 1.62 to 1.98 V and 0 to 70 C on about 2.3 uA, has a power-down pin, and gives a valid index about 20 us after it is enabled.
 
+## Getting started
+
+On a fresh machine, run `.ci/run` once as root: it installs the packages the project uses and runs the whole test. After that, the main job, the decision testbench at the typical corner on the drawn array, is
+
+```
+make sim BENCH=decision CORNER=tt
+```
+
+and the tests pass with
+
+```
+make test
+```
+
 ## Block diagram
 
 ```
@@ -18,14 +32,14 @@ fleet-winner is a 16-input current-mode winner-take-all hard macro for an always
 
 ## Design
 
-The core is Lazzaro's network of PMOS cells on a shared common-source node, csn (thesis, Section 3.3). Each input current is passed by a common-gate nfet (`wta_rowamp`), together with a 10 nA keep-alive current I_B, into the drain node d of its cell. There T1 (pfet_01v8_lvt, W=2 L=12, gate on csn) supplies it through a regulated cascode: Tc with a common-source booster that holds T1's drain s. The cell with the largest input pulls its d lowest, its T2 takes the whole 2 uA tail and sets csn, and the losers' d rise and cut their T2 off. The regulated cascode makes d a very high impedance, so a small lead moves d far.
+The core is Lazzaro's network of PMOS cells on a shared common-source node, csn (thesis, Section 3.3). Each input current is passed by a common-gate nfet (`wta_rowamp`), together with a 10 nA keep-alive current I_B, into the drain node d of its cell. There T1 (pfet_01v8_lvt, two fingers of W=0.8 L=10, gate on csn) supplies it through a regulated cascode: Tc with a common-source booster that holds T1's drain s. The cell with the largest input pulls its d lowest, its T2 takes the whole 2 uA tail and sets csn, and the losers' d rise and cut their T2 off. The regulated cascode makes d a very high impedance, so a small lead moves d far.
 
 Some points in the cell will not be expected from the textbook circuit:
 
 - The booster's source is not vdda but a shift line one diode drop above csn. T1's V_SD then follows its own V_SG, which keeps T1 in saturation at fs_hot with a 300 nA winner and still leaves Tc room with a 20 nA winner. Half the tail feeds the line and reaches csn through nine unit diodes, so the line costs no supply current.
 - A small cascode under each booster, gated by the cell's own d, cuts the booster off in a loser. Without it the fifteen losers' boosters leaked about 0.55 uA of the tail at fs_hot through DIBL, and a 2 % lead never asserted its output.
-- C_D, the dominant pole of the cell loop, is an lvt MOS capacitor from d to vdda. It is inverted at a winner's d and depleted while a loser rests near vdda, so a loser that starts to win moves less charge (about 40 % less, by our estimate from the device's capacitance curve). This meets the 45 degree cell-loop margin and the 10 us decision time together, which a linear capacitor did not (see doc/failures.rst).
-- T1's area (24 um2) sets the untrimmed current error at about 1.7 % sigma by calculation from the kit's mismatch coefficient, which leaves a 10 % lead a wide margin.
+- C_D, the dominant pole of the cell loop, is an lvt MOS capacitor from d to vdda. It is inverted at a winner's d and depleted while a loser rests near vdda, so a loser that starts to win moves less charge (about 40 % less, by our estimate from the device's capacitance curve). This meets the 45 degree cell-loop margin and the 10 us decision time together, which a linear capacitor did not (see doc/failures.rst). At W=2.8 L=4.5 it is about 96 fF inverted.
+- T1's area (16 um2 in two fingers) sets the untrimmed current error at about 2.0 % sigma by calculation from the kit's mismatch coefficient, which still leaves a 10 % lead above three sigma. It was cut from 24 um2 because its gates load csn, and the cell-loop margin this freed was spent on a smaller C_D for a faster decision.
 
 The output stage (`wta_out`) takes the T2 current into an NMOS diode and compares a 1:46 copy with a 25 nA current source. `win[i]` is asserted when the cell carries more than about 0.6 of the tail, so two cells sharing the tail equally assert neither, and two outputs can never be asserted together in steady state.
 
@@ -33,37 +47,55 @@ The bias bank (`wta_bias`) derives every line from the 100 nA reference through 
 
 The readout logic (`rtl/wta_readout.sv`) waits `settle_count` clocks after pd falls, registers each `win` bit on its own, encodes only the registered word, and asserts `valid` when two consecutive registered words are equal and both one-hot. A word caught while one output rises and another falls therefore never reaches `index`. The clock is gated off in power-down.
 
+## Layout
+
+wta_array is drawn by layout/wta_array.tcl, a Magic script that places the kit's device generators by computed coordinates and joins them with straight metal. `make layout` writes build/layout/wta_array.gds. The array measures 50.6 um by 105.5 um (5339 um2).
+
+![drawn array](doc/plots/array.png)
+
+- T1's fingers stand in two mirrored rows with the gate length vertical, channels 0 to 15 in one row and 15 to 0 in the other, with a dummy finger at every row end. Every channel's centroid therefore sits at the array's centre.
+- The s tracks run between the two finger rows, alternating between metal 3 and metal 4. Below them come the cascodes, the shift well (boosters, their cascodes and the shift diodes, with the booster capacitors on metal 3 and 4 above), the I_K sinks, a vdda well with the pull-ups, C_D in two rows and the two tail halves with their cascode at the centre, and last the csn well with every T2.
+- csn and csg are separate ports, joined in wta16, so the cell loop can be broken on the extracted netlist.
+
+The capacitance-only extraction gives 8.9 to 13.9 fF on each channel's s and 12.0 to 12.9 fF on each d (wiring and device fringe), and about 155 fF on csn. Channel 2 carries the most on s and d together, so the decision testbench steps it as well as channel 10. The wires between the array and the blocks that are not drawn yet keep estimated loads in wta16.
+
+The plot is drawn by doc/plots/array.py (`make plots-layout`) from the same GDS.
+
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), in the sign-off run `signoff run signoff/wta16.toml` made by `.ci/run` on a clean clone of commit eb6ec6c, at the three corners of the specification: tt (1.80 V, 27 C), sf_cold (sf, 1.62 V, 0 C) and fs_hot (fs, 1.98 V, 70 C). That run ended SIGNOFF OPEN: every transistor row is met, and the rows of the model, the logic's own testbench and its flow are open.
+The figures below come from the sign-off runs `signoff run signoff/wta16.toml` and `signoff run signoff/wta_array.toml` made by `.ci/run` on a clean clone of commit b74f049, at the three corners of the specification: tt (1.80 V, 27 C), sf_cold (sf, 1.62 V, 0 C) and fs_hot (fs, 1.98 V, 70 C). In every macro testbench the array is the extraction of the drawn layout, and the bias bank, row amplifiers and output stages are schematics with estimated wire loads. The Source column says which netlist of the array each row used. signoff's own table calls every row of wta16 "schematic", because a configuration of kind models labels its rows so; its run notes name wta_bias, wta_rowamp and wta_out as the blocks simulated from SPICE, and its netlist of wta_array is the extraction. The wta16 run ended SIGNOFF OPEN: every transistor row is met, and the rows of the model, the logic's own testbench and its flow are open. The wta_array run ended SIGNOFF PASS.
 
-| Row | Limit | tt | sf_cold | fs_hot |
-|---|---|---|---|---|
-| resolution, 2 % lead at 200 nA (1 = exactly one correct winner) | 1 | 1 | 1 | 1 |
-| decision time, 220 nA winner, a loser steps to 240 nA | at most 10 us | 7.59 us | 9.76 us | 5.24 us |
-| mismatch, 10 % lead, 40 seeds, untrimmed | at least 38 of 40 | 40 of 40 | | |
-| active supply current, inputs excluded | at most 3 uA | 2.31 uA | | |
-| power-down supply current, detectors pulling | at most 50 nA | 0.26 nA | 0.20 nA | 0.50 nA |
-| wake-up, enable to valid index (1 MHz, count 16) | at most 50 us | 20.5 us | 20.5 us | 20.5 us |
-| index errors, wake-up and two winner changes | 0 | 0 | 0 | 0 |
-| index errors, every channel wins in turn | 0 | 0 | | |
-| booster loop phase margin, worse of 240 and 20 nA winners | at least 50 deg | 74.8 deg | 76.6 deg | 89.1 deg |
-| cell loop phase margin, worse of 240 and 300 nA winners (own row) | at least 45 deg | 49.4 deg | 63.5 deg | 47.4 deg |
-| stretch: resolution, 0.5 % lead (tt) | 1 | 1 | 0 | 0 |
-| stretch: decision time | at most 3 us | 7.59 us | 9.76 us | 5.24 us |
+| Row | Limit | Source | tt | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| resolution, 2 % lead at 200 nA (1 = exactly one correct winner) | 1 | extracted array | 1 | 1 | 1 |
+| decision time, 220 nA winner, a loser steps to 240 nA (slower of channels 10 and 2) | at most 10 us | extracted array | 6.99 us | 8.95 us | 4.92 us |
+| mismatch, 10 % lead, 40 seeds, untrimmed | at least 38 of 40 | extracted array | 40 of 40 | | |
+| active supply current, inputs excluded | at most 3 uA | extracted array | 2.31 uA | | |
+| power-down supply current, detectors pulling | at most 50 nA | extracted array | 0.26 nA | 0.20 nA | 0.50 nA |
+| wake-up, enable to valid index (1 MHz, count 16) | at most 50 us | extracted array | 20.5 us | 20.5 us | 20.5 us |
+| index errors, wake-up and two winner changes | 0 | extracted array | 0 | 0 | 0 |
+| index errors, every channel wins in turn | 0 | extracted array | 0 | | |
+| booster loop phase margin, worse of 240 and 20 nA winners | at least 50 deg | schematic cell with the drawn s and d loads | 57.0 deg | 59.3 deg | 85.6 deg |
+| cell loop phase margin, worse of 240 and 300 nA winners (own row) | at least 45 deg | extracted array | 52.8 deg | 68.4 deg | 50.8 deg |
+| winner's share of the tail, 2 % lead, array alone (own row of wta_array) | at least 0.7 | extracted array | 0.9997 | 0.9997 | 0.831 |
+| DRC (Magic and KLayout), LVS (netgen) of wta_array | clean, match | layout | pass | | |
+| stretch: resolution, 0.5 % lead (tt) | 1 | extracted array | 1 | 0 | 0 |
+| stretch: decision time | at most 3 us | extracted array | 6.99 us | 8.95 us | 4.92 us |
 
-Other figures of the same run: the actual lead at the pins in the mismatch samples was 8.0 to 9.9 %, and the gap between the winner's d and the next lowest d was at least 739 mV. The lowest input pin in power-down sat within 1 uV of vssa. The decision time at sf_cold leaves only 0.24 us for the extracted layout, so d must be kept short.
+The specification states the mismatch, active-current and power-down rows on the schematic. The configuration simulates the drawn array in every macro testbench, so those figures come from the extraction too. In the mismatch samples the lead at the pins was 7.2 to 9.7 %, and the gap between the winner's d and the next lowest d was at least 723 mV. The lowest input pin in power-down sat within 1 uV of vssa. Every loop testbench found its ac operating point within 0.01 mV of the state that a transient from power-down reaches.
 
 ![decision](doc/plots/decision.png)
 
 ![cell loop](doc/plots/cell_loop.png)
 
-The plots are drawn by doc/plots/plots.tcl from the same run.
+The two plots above are drawn by doc/plots/plots.tcl from the wta16 run named above.
 
-Margins to watch, from the block testbenches on the schematic (`make sim BENCH=array`, `out`, `bias` at the three corners) and from the runs that shaped the cell:
+Margins to watch, from the block testbenches (`make sim BENCH=array`, `out`, `bias` at the three corners; the output-stage and bias figures are from the first cut's schematic runs, and those blocks have not changed since), from the crossings and from the runs that shaped the cell:
 
-- The common-gate device keeps only 6 mV of V_DS above saturation at sf_cold with a 300 nA input.
-- With a 2 % lead at fs_hot the winner carries 1.35 uA against the output stage's threshold of 1.22 uA, because the losers' T2 and boosters still leak part of the tail.
+- The common-gate device keeps only 6.8 mV of V_DS above saturation at sf_cold with a 300 nA input (wta_array run).
+- The decision time at sf_cold leaves 1.05 us to the limit. The slowest crossing (sf with low passives, 1.62 V, 0 C) takes 8.95 us, and ss at 1.98 V and 0 C 8.93 us.
+- The booster loop's margin with a 20 nA winner fell from about 75 to 57 degrees at tt once the drawn s load (14 fF) was put on the cell. The lowest crossing gives 53.6 degrees.
+- With a 2 % lead at fs_hot the winner takes 0.83 of the tail in the array alone (extracted). In the macro it carries about 1.33 uA against the output stage's threshold of 1.22 uA (schematic, a probe testbench run while the cell was resized), because the losers' T2 and boosters still leak part of the tail.
 - The output stage switches in 0.36 to 0.44 us after a full step, against 0.3 us in the plan's decision budget. Its threshold has a mismatch sigma of about 0.064 of I_TAIL (20 seeds at tt, plain ngspice), which matters only while two cells share the tail.
 - The bias bank draws 204 to 208 nA against a 200 nA budget, and I_K is about 7 % high.
 - At fs_hot with a 20 nA winner the booster's loop gain at low frequency is only about 7 dB, so the regulated cascode barely boosts in a dark scene there.
@@ -93,7 +125,7 @@ Margins to watch, from the block testbenches on the schematic (`make sim BENCH=a
 | first word registered and second compared | 20 clocks |
 | `valid` asserted, measured on the whole macro at every corner | 20.5 us |
 
-With a count of 16 the analog network has settled well before the first sample. In the wake-up testbench of the same run, the 300 nA winner's output is asserted 1.2 to 1.6 us after pd falls at the three corners (read from its outputs.dat), and the bias lines settle in under 3 us. The least count that still gives a settled first index is to be stated in the datasheet once the logic's own testbench exists.
+With a count of 16 the analog network has settled well before the first sample. In the wake-up testbench of the first cut's sign-off run (schematic, commit eb6ec6c), the 300 nA winner's output is asserted 1.2 to 1.6 us after pd falls at the three corners (read from its outputs.dat), and the bias lines settle in under 3 us. The least count that still gives a settled first index is to be stated in the datasheet once the logic's own testbench exists.
 
 ## Inputs outside the normal case
 
@@ -110,7 +142,7 @@ In silicon, mismatch breaks a tie, and the cell with the larger input plus offse
 
 ## Building and testing
 
-The test command is `make test`. It checks that the typed-out netlists are current, builds the readout for co-simulation, lints it, runs the measurement tests, and runs `signoff run` on every configuration in signoff/. `.ci/run` installs what it needs and calls it.
+The test command is `make test`. It checks that the typed-out netlists are current, builds the readout for co-simulation, lints it, runs the measurement tests, draws the array with Magic, and runs `signoff run` on every configuration in signoff/ (signoff/wta16.toml for the macro, signoff/wta_array.toml for the drawn array with its DRC, LVS and planted layout fault). `.ci/run` installs what it needs and calls it.
 
 | Tool | Use |
 |---|---|
@@ -118,24 +150,30 @@ The test command is `make test`. It checks that the typed-out netlists are curre
 | Icarus Verilog 13 | readout co-simulation (`build/readout.vvp`) |
 | Verilator | lint of the readout |
 | Tcl 8.6 | typed-out netlists, measurements, tests |
+| Magic | the array's layout (`make layout`) |
+| KLayout (Python module) | the layout plot (not needed for the tests) |
 | gnuplot | the plots in doc/plots (not needed for the tests) |
 | signoff | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 
 Other make targets: `make sim BENCH=decision CORNER=sf_cold` runs one testbench at one corner, `make unit` runs the measurement tests alone.
 
-Testbenches start from power-down and ramp pd low with a 100 ns edge. Every input comes from a detector model (bench/lib/detector.spice): an nfet mirror fed by the stimulus, with a 1 pF row line, so an input has a real output impedance and stops near vssa when the macro lets go of it. The schedules of all macro testbenches are in bench/phases.tcl, and bench/typeout.tcl types out their stimulus and the shared frame from it. The cell-loop testbench wires the real blocks as wta16 does, with the loop broken between csn and csg. The booster testbench takes one cell with the real bias and output stage and breaks it between gb and g, with csn held by a large testbench capacitor during the ac runs. Both find the loop gain by Middlebrook's double injection, and both print the operating point next to the state a transient from power-down reaches.
+Two records are too long for CI and are kept in doc/crossings.rst, which `make crossings` and `make mismatch-corners` write together with the commit they ran on. The first runs the block testbenches (bias, out, array, booster_loop, cell_loop) and the resolution and decision testbenches at twelve crossings of process, supply, temperature and passives that the three corners leave out. The second runs the 40 mismatch seeds at sf_cold and fs_hot. On commit 93d7559, with the array extracted, every crossing met every row, and both corners gave 40 of 40 correct winners.
+
+Testbenches start from power-down and ramp pd low with a 100 ns edge. Every input comes from a detector model (bench/lib/detector.spice): an nfet mirror fed by the stimulus, with a 1 pF row line, so an input has a real output impedance and stops near vssa when the macro lets go of it. The schedules of all macro testbenches are in bench/phases.tcl, and bench/typeout.tcl types out their stimulus and the shared frame from it. The cell-loop testbench wires the real blocks as wta16 does, with the loop broken between csn and csg. The booster testbench takes one cell with the real bias and output stage and breaks it between gb and g, with csn held by a large testbench capacitor during the ac runs. Both find the loop gain by Middlebrook's double injection, and both fail when the ac operating point lies more than 10 mV from the state that a transient from power-down reaches on d or csn, because the network also has a DC solution with no winner.
 
 ## Open items
 
-signoff/pending lists every row not met yet and every part of the specification not built yet, and CI prints it. Layout, the Verilog-A model, the readout's own testbench and flow, and the datasheet are still to come.
+signoff/pending lists every row not met yet and every part of the specification not built yet, and CI prints it. The Verilog-A model with its planted tail fault, the readout's own testbench and reset test with the logic fault, the power switch of the logic supply, the flow and the datasheet are still to come.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | circuit/ | one subcircuit a block, hand-written; wta16.spice is typed out by wta16.tcl |
+| layout/ | the Magic script of the drawn array |
+| crossings/ | the crossings configuration and the script behind `make crossings` and `make mismatch-corners` |
 | rtl/ | readout logic and its co-simulation wrapper |
 | bench/ | ngspice testbenches, their schedules, post scripts and shared parts |
-| signoff/ | sign-off configuration, the locked limits and the open items |
+| signoff/ | sign-off configurations, the locked limits and the open items |
 | tests/ | measurement tests (tests/run.tcl), test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review, design failures, plots |
+| doc/ | design review, design failures, crossings, plots |

@@ -1,6 +1,3 @@
-# Testbenches at the crossings and mismatch at sf_cold and fs_hot, into doc/crossings.rst.
-#   tclsh crossings/run.tcl crossings|mismatch [JOBS]
-
 namespace eval crossings {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable config crossings/wta16.toml

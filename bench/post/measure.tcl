@@ -2,16 +2,21 @@ namespace eval measure {
     namespace export read_table read_state op_offset cross value_at loop_response loop_margin figure
 }
 
-# READ A WRDATA TABLE
-# Written with wr_singlescale and wr_vecnames. A complex vector takes two
-# columns under one name; the second becomes NAME.im.
-proc measure::read_table {path} {
+proc measure::read_lines {path kind} {
     if {![file readable $path]} {
-        error "measure: no table $path"
+        error "measure: no $kind $path"
     }
     set channel [open $path r]
     set lines [split [string trim [read $channel]] "\n"]
     close $channel
+    return $lines
+}
+
+# READ A WRDATA TABLE
+# Written with wr_singlescale and wr_vecnames. A complex vector takes two
+# columns under one name; the second becomes NAME.im.
+proc measure::read_table {path} {
+    set lines [read_lines $path table]
     if {[llength $lines] < 2} {
         error "measure: $path holds no data"
     }
@@ -49,12 +54,7 @@ proc measure::read_table {path} {
 # One "name value" line per node voltage: the transient's end and the ac
 # operating point of a loop testbench.
 proc measure::read_state {path} {
-    if {![file readable $path]} {
-        error "measure: no state file $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
+    set lines [read_lines $path "state file"]
     set state {}
     set row 0
     foreach line $lines {

@@ -2,11 +2,11 @@ Design failures
 ===============
 
 Each entry is something that did not work on the way, with its cause and the
-fix. Every figure here comes from the schematic, from the block and macro
-testbenches run one corner at a time with ``signoff sim`` (bias, out, array,
-booster_loop, cell_loop, resolution, decision), or from plain ngspice on
-scratch copies of those decks while the design was changing. They describe
-the circuit as it was at that step and are not rerun by CI.
+fix. Outside the Layout section, every figure comes from the schematic, from
+the block and macro testbenches run one corner at a time with ``signoff sim``
+(bias, out, array, booster_loop, cell_loop, resolution, decision), or from
+plain ngspice on scratch copies of those decks while the design was changing.
+They describe the circuit as it was at that step and are not rerun by CI.
 
 Output stage
 ------------

@@ -563,8 +563,8 @@ proc crossings::mismatch_section {summaries run} {
     }
     append text [table {Corner "Correct winners" "Failed runs" "Least lead at the pins" \
         "Least d gap, winner to next" "Greatest lead and gap" Result} $body "12 12 10 18 18 18 12"]
-    append text [paragraph "A failed run counts as a wrong winner. The lead is the one that\
-        the currents at the pins give, which the detectors' own mismatch moves away from\
+    append text [paragraph "A failed run counts as a wrong winner. Each lead is taken from\
+        the currents at the pins, which the detectors' own mismatch moves away from\
         10 %. The d gap is the distance from the winner's d to the next lowest d."]
     if {[llength $failures]} {
         append text [paragraph "Runs that failed:"]

@@ -82,7 +82,7 @@ The figures below come from the sign-off runs `signoff run signoff/wta16.toml` a
 | stretch: resolution, 0.5 % lead (tt) | 1 | extracted array | 1 | 0 | 0 |
 | stretch: decision time | at most 3 us | extracted array | 6.99 us | 8.95 us | 4.92 us |
 
-The specification states the mismatch, active-current and power-down rows on the schematic. The configuration simulates the drawn array in every macro testbench, so those figures come from the extraction too. In the mismatch samples the lead at the pins was 7.2 to 9.7 %, and the gap between the winner's d and the next lowest d was at least 723 mV. The lowest input pin in power-down sat within 1 uV of vssa. Every loop testbench found its ac operating point within 0.01 mV of the state that a transient from power-down reaches.
+The specification states the mismatch, active-current and power-down rows on the schematic. The configuration simulates the drawn array in every macro testbench, so those figures come from the extraction too. In the mismatch samples the winner's margin over the runner-up at the pins was 7.2 to 9.7 %, and the gap between the winner's d and the next lowest d was at least 723 mV. The lowest input pin in power-down sat within 1 uV of vssa. Every loop testbench found its ac operating point within 0.01 mV of the state that a transient from power-down reaches.
 
 ![decision](doc/plots/decision.png)
 

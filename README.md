@@ -157,7 +157,7 @@ The test command is `make test`. It checks that the typed-out netlists are curre
 
 Other make targets: `make sim BENCH=decision CORNER=sf_cold` runs one testbench at one corner, `make unit` runs the measurement tests alone.
 
-Two records are too long for CI and are kept in doc/crossings.rst, which `make crossings` and `make mismatch-corners` write together with the commit they ran on. The first runs the block testbenches (bias, out, array, booster_loop, cell_loop) and the resolution and decision testbenches at twelve crossings of process, supply, temperature and passives that the three corners leave out. The second runs the 40 mismatch seeds at sf_cold and fs_hot. On commit 93d7559, with the array extracted, every crossing met every row, and both corners gave 40 of 40 correct winners.
+Two records are too long for CI and are kept in doc/crossings.rst, which `make crossings` and `make mismatch-corners` write together with the commit they ran on. The first runs the block testbenches (bias, out, array, booster_loop, cell_loop) and the resolution and decision testbenches at twelve crossings of process, supply, temperature and passives that the three corners leave out. The second runs the 40 mismatch seeds at sf_cold and fs_hot. With the array extracted, every crossing met every row (commit 93d7559), and both corners gave 40 of 40 correct winners (commit 1ab0577).
 
 Testbenches start from power-down and ramp pd low with a 100 ns edge. Every input comes from a detector model (bench/lib/detector.spice): an nfet mirror fed by the stimulus, with a 1 pF row line, so an input has a real output impedance and stops near vssa when the macro lets go of it. The schedules of all macro testbenches are in bench/phases.tcl, and bench/typeout.tcl types out their stimulus and the shared frame from it. The cell-loop testbench wires the real blocks as wta16 does, with the loop broken between csn and csg. The booster testbench takes one cell with the real bias and output stage and breaks it between gb and g, with csn held by a large testbench capacitor during the ac runs. Both find the loop gain by Middlebrook's double injection, and both fail when the ac operating point lies more than 10 mV from the state that a transient from power-down reaches on d or csn, because the network also has a DC solution with no winner.
 

@@ -293,5 +293,6 @@ Decision time after extraction
    which the common centroid sets at up to fifteen column pitches. The layout
    could not recover the last 0.27 us with the cell sizes of that time. With
    the W=0.8 L=10 fingers and the 96 fF C_D (see "C_D against the freed loop
-   margin") the same testbench gives 8.62 us on the extraction, and 8.95 us
-   once wta16 carries the estimated wires to the undrawn blocks.
+   margin") the same testbench gives 8.62 us on the extraction (commit
+   fe7a0d2), and 8.95 us once wta16 carries the estimated wires to the undrawn
+   blocks (CI run of b74f049).

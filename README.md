@@ -57,7 +57,7 @@ wta_array is drawn by layout/wta_array.tcl, a Magic script that places the kit's
 - The s tracks run between the two finger rows, alternating between metal 3 and metal 4. Below them come the cascodes, the shift well (boosters, their cascodes and the shift diodes, with the booster capacitors on metal 3 and 4 above), the I_K sinks, a vdda well with the pull-ups, C_D in two rows and the two tail halves with their cascode at the centre, and last the csn well with every T2.
 - csn and csg are separate ports, joined in wta16, so the cell loop can be broken on the extracted netlist.
 
-The capacitance-only extraction gives 8.9 to 13.9 fF on each channel's s and 12.0 to 12.9 fF on each d (wiring and device fringe), and about 155 fF on csn. Channel 2 carries the most on s and d together, so the decision testbench steps it as well as channel 10. The wires between the array and the blocks that are not drawn yet keep estimated loads in wta16.
+The capacitance-only extraction (`signoff extract signoff/wta_array.toml`, layout of commit b74f049) gives 8.9 to 13.9 fF on each channel's s and 12.0 to 12.9 fF on each d (wiring and device fringe), and about 155 fF on csn. Channel 2 carries the most on s and d together, so the decision testbench steps it as well as channel 10. The wires between the array and the blocks that are not drawn yet keep estimated loads in wta16.
 
 The plot is drawn by doc/plots/array.py (`make plots-layout`) from the same GDS.
 

@@ -210,6 +210,18 @@ check wakeup_stale_index {
     dict get [run_figures {macro::wakeup [readout_table $times $events] $vdd}] index_errors
 } {$result == 1}
 
+check wakeup_settle {
+    set times [grid 145e-6]
+    set table [readout_table $times $wake_events]
+    dict set table v(win12) [step_wave $times 7.05e-6 0 $high]
+    dict get [run_figures {macro::wakeup $table $vdd}] t_settle_us
+} {abs($result - 2.0) < 0.11}
+
+check wakeup_no_settle {
+    set times [grid 145e-6]
+    dict exists [run_figures {macro::wakeup [readout_table $times $wake_events] $vdd}] t_settle_us
+} {$result == 0}
+
 check_error wakeup_never_valid {
     set times [grid 145e-6]
     run_figures {macro::wakeup [readout_table $times {}] $vdd}
@@ -237,6 +249,42 @@ check resolution_all_correct {
     set result [run_figures {macro::resolution [outputs $times v(win0) $win0 v(win7) $win7] $vdd}]
     list [dict get $result onehot_2pct] [dict get $result onehot_0p5pct]
 } {$result eq {1 1}}
+
+# SETTLING
+# edge_2pct starts at 5.05 us and channel 0 is asserted at 12.05 us, with
+# channel 3 asserted beside it from 20 to 22 us. middle_2pct starts at 50.05 us
+# and channel 7 is asserted at 53.05 us.
+proc settle_table {glitch} {
+    set times [grid 300e-6]
+    set win0 {}
+    set win3 {}
+    set win7 {}
+    foreach t $times {
+        lappend win0 [expr {$t >= 12.05e-6 && $t < 45e-6 ? $::high : 0.0}]
+        lappend win3 [expr {$glitch && $t >= 20e-6 && $t < 22e-6 ? $::high : 0.0}]
+        lappend win7 [expr {$t >= 53.05e-6 && $t < 90e-6 ? $::high : 0.0}]
+    }
+    outputs $times v(win0) $win0 v(win3) $win3 v(win7) $win7
+}
+
+check settle_known {
+    set figures [run_figures {macro::resolution [settle_table 0] $vdd}]
+    list [dict get $figures t_settle_edge_2pct_us] [dict get $figures t_settle_middle_2pct_us]
+} {abs([lindex $result 0] - 7.0) < 0.11 && abs([lindex $result 1] - 3.0) < 0.11}
+
+check settle_after_glitch {
+    dict get [run_figures {macro::resolution [settle_table 1] $vdd}] t_settle_edge_2pct_us
+} {abs($result - 16.95) < 0.11}
+
+check settle_never {
+    set figures [run_figures {macro::resolution [settle_table 0] $vdd}]
+    list [dict exists $figures t_settle_edge_0p5pct_us] [dict get $figures onehot_0p5pct]
+} {$result eq {0 0}}
+
+check settle_none_asserted {
+    set times [grid 300e-6]
+    macro::settle_time [outputs $times] [macro::span resolution edge_2pct] $vdd
+} {$result eq ""}
 
 # MISSING COLUMN
 check_error missing_column {

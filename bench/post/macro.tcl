@@ -132,7 +132,40 @@ proc macro::index_errors {table bench vdd} {
     return $errors
 }
 
+# SETTLING
+# Time from the phase's input edge after which the outputs show exactly the
+# expected winner until the phase ends, or "" when they never settle.
+proc macro::settle_time {table span vdd} {
+    set times [column $table time]
+    set start [expr {[dict get $span start] + $::phases::edge_us * 0.5e-6}]
+    set expect [list [dict get $span expect]]
+    set settled ""
+    set index 0
+    foreach t $times {
+        if {$t >= $start && $t < [dict get $span end]} {
+            set asserted {}
+            for {set channel 0} {$channel < 16} {incr channel} {
+                if {[lindex [column $table v(win$channel)] $index] > $vdd / 2} {
+                    lappend asserted $channel
+                }
+            }
+            if {$asserted ne $expect} {
+                set settled ""
+            } elseif {$settled eq ""} {
+                set settled $t
+            }
+        }
+        incr index
+    }
+    if {$settled eq ""} {
+        return ""
+    }
+    return [expr {$settled - $start}]
+}
+
 # BENCHES
+# Each case wakes from power-down, so a settled case also gives the time from
+# enable to a steady winner.
 proc macro::resolution {table vdd} {
     foreach lead {2pct 0p5pct} {
         set met 1
@@ -142,6 +175,10 @@ proc macro::resolution {table vdd} {
             set ok [expr {$asserted eq [list [dict get $span expect]]}]
             measure::figure onehot_${place}_$lead $ok
             set met [expr {$met && $ok}]
+            set settle [settle_time $table $span $vdd]
+            if {$ok && $settle ne ""} {
+                measure::figure t_settle_${place}_${lead}_us [expr {$settle * 1e6}]
+            }
         }
         measure::figure onehot_$lead $met
     }
@@ -246,6 +283,10 @@ proc macro::wakeup {table vdd} {
         error "macro: valid never rose after power-down"
     }
     measure::figure t_wake_us [expr {($rise - $release) * 1e6}]
+    set settle [settle_time $table $span $vdd]
+    if {$settle ne ""} {
+        measure::figure t_settle_us [expr {$settle * 1e6}]
+    }
     measure::figure index_errors [index_errors $table wakeup $vdd]
 }
 

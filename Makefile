@@ -66,3 +66,9 @@ mismatch-corners: rtl layout
 
 clean:
 	rm -rf build
+
+# READOUT TESTBENCH AND RESET TEST
+.PHONY: logic
+logic:
+	mkdir -p build/logic
+	tclsh tb/logic.tcl build/logic

@@ -2,6 +2,7 @@
 .include ../circuit/wta16.spice
 .include lib/detector.spice
 .include lib/frame.spice
+.include lib/logic_cells.spice
 .include lib/readout.spice
 .include stim/function.spice
 .param det_w=4 det_l=4

@@ -1,7 +1,9 @@
-* powerdown: supply current with pd asserted and the detectors pulling
+* powerdown: supply currents with pd asserted, the detectors pulling and the logic on its switched rail
 .include ../circuit/wta16.spice
 .include lib/detector.spice
 .include lib/frame.spice
+.include lib/logic_cells.spice
+.include lib/readout.spice
 .include stim/powerdown.spice
 .param det_w=4 det_l=4
 .tran 20n {t_stop}
@@ -9,8 +11,8 @@
 .control
 set wr_singlescale
 set wr_vecnames
-save v(win0) v(win1) v(win2) v(win3) v(win4) v(win5) v(win6) v(win7) v(win8) v(win9) v(win10) v(win11) v(win12) v(win13) v(win14) v(win15) i(vdda) v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(in8) v(in9) v(in10) v(in11) v(in12) v(in13) v(in14) v(in15)
+save v(win0) v(win1) v(win2) v(win3) v(win4) v(win5) v(win6) v(win7) v(win8) v(win9) v(win10) v(win11) v(win12) v(win13) v(win14) v(win15) i(vdda) i(vccd) v(vlogic) v(valid) v(idx0) v(idx1) v(idx2) v(idx3) v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(in8) v(in9) v(in10) v(in11) v(in12) v(in13) v(in14) v(in15)
 run
-wrdata outputs.dat v(win0) v(win1) v(win2) v(win3) v(win4) v(win5) v(win6) v(win7) v(win8) v(win9) v(win10) v(win11) v(win12) v(win13) v(win14) v(win15) i(vdda) v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(in8) v(in9) v(in10) v(in11) v(in12) v(in13) v(in14) v(in15)
+wrdata outputs.dat v(win0) v(win1) v(win2) v(win3) v(win4) v(win5) v(win6) v(win7) v(win8) v(win9) v(win10) v(win11) v(win12) v(win13) v(win14) v(win15) i(vdda) i(vccd) v(vlogic) v(valid) v(idx0) v(idx1) v(idx2) v(idx3) v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(in8) v(in9) v(in10) v(in11) v(in12) v(in13) v(in14) v(in15)
 .endc
 .end

@@ -62,15 +62,23 @@ proc series {prefix} {
 set lines [list "* Frame of the macro testbenches, typed out by bench/typeout.tcl" ""]
 lappend lines "* supplies and reference" \
     "Vdda vdda 0 {vdd}" \
+    "Vccd vccd 0 {vccd}" \
     "Vstim vstim 0 {vdd}" \
     "Iref vstim iref 100n" \
     "Rpd pdsrc pd 1k" "" \
+    "* reset, released at 1 us" \
+    "Vrst rstsrc 0 pwl(0 0 1u 0 1.01u {vccd})" \
+    "Rrst rstsrc rst_n 1k" "" \
     "* macro" \
-    "xdut vdda 0 iref pd [series in] [series win] wta16" "" \
+    "xdut vdda 0 vccd 0 iref pd rst_n rst_logic_n vlogic [series in] [series win] idx0 idx1 idx2 idx3 valid wta16" "" \
     "* logic input and wiring on every output"
 for {set channel 0} {$channel < 16} {incr channel} {
     lappend lines "Cwin$channel win$channel 0 10f"
 }
+foreach pin {idx0 idx1 idx2 idx3 valid} {
+    lappend lines "C$pin $pin 0 10f"
+}
+lappend lines "Cwrst rst_logic_n 0 30f \$ reset tree of the logic"
 lappend lines "" "* detectors"
 for {set channel 0} {$channel < 16} {incr channel} {
     lappend lines "xdet$channel in$channel 0 iset$channel detector w={det_w} l={det_l}"
@@ -90,19 +98,22 @@ for {set channel 15} {$channel >= 0} {incr channel -1} {
     lappend digital_high_first win${channel}_d
 }
 set lines [list "* Readout logic in co-simulation, typed out by bench/typeout.tcl" \
-    "* 1 MHz clock, settle count $settle_count, reset released at 1 us" ""]
-lappend lines "Vclk clksrc 0 pulse(0 {vdd} 0.5u 10n 10n 490n 1u)" \
+    "* 1 MHz clock, settle count $settle_count; reset from the macro's held reset, drivers and clock load on its switched rail" ""]
+lappend lines "Vclk clksrc 0 pulse(0 {vccd} 0.5u 10n 10n 490n 1u)" \
     "Rclk clksrc clk 1k" \
     "Cclk clk 0 10f" \
-    "Vrst rstsrc 0 pwl(0 0 1u 0 1.01u {vdd})" \
-    "Rrst rstsrc rst_n 1k" \
-    "Vhigh high 0 {vdd}" \
+    "Vhigh high 0 {vccd}" \
     "Vlow low 0 0" "" \
     "* settle count, win\[15:0\], pd, rst_n, clk" \
-    "aread_in \[$bits $win_high_first pd rst_n clk\] \[s5_d s4_d s3_d s2_d s1_d s0_d $digital_high_first pd_d rst_n_d clk_d\] read_adc" \
+    "aread_in \[$bits $win_high_first pd rst_logic_n clk\] \[s5_d s4_d s3_d s2_d s1_d s0_d $digital_high_first pd_d rst_n_d clk_d\] read_adc" \
     "aread \[s5_d s4_d s3_d s2_d s1_d s0_d $digital_high_first pd_d rst_n_d clk_d\] \[valid_d idx3_d idx2_d idx1_d idx0_d\] readout" \
-    "aread_out \[valid_d idx3_d idx2_d idx1_d idx0_d\] \[valid idx3 idx2 idx1 idx0\] read_dac" \
-    ".model read_adc adc_bridge in_low={vdd/2} in_high={vdd/2}" \
-    ".model read_dac dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n" \
-    ".model readout d_cosim simulation=\"ivlng\" sim_args=\[\"\$ROOT/build/readout.vvp\"\]"
+    "aread_out \[valid_d idx3_d idx2_d idx1_d idx0_d\] \[valid_a idx3_a idx2_a idx1_a idx0_a\] read_dac" \
+    ".model read_adc adc_bridge in_low={vccd/2} in_high={vccd/2}" \
+    ".model read_dac dac_bridge out_low=0 out_high={vccd} t_rise=1n t_fall=1n" \
+    ".model readout d_cosim simulation=\"ivlng\" sim_args=\[\"\$ROOT/build/readout.vvp\"\]" "" \
+    "* output drivers and clock load"
+foreach pin {valid idx3 idx2 idx1 idx0} {
+    lappend lines "xdrive_$pin ${pin}_a $pin vlogic 0 logic_buffer"
+}
+lappend lines "xclock clk vlogic 0 logic_clock_load"
 write_lines [file join $here lib readout.spice] $lines

@@ -1,6 +1,6 @@
 * wta16, typed out by circuit/wta16.tcl
 
-.subckt wta16 vdda vssa iref pd in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 win0 win1 win2 win3 win4 win5 win6 win7 win8 win9 win10 win11 win12 win13 win14 win15
+.subckt wta16 vdda vssa vccd vssd iref pd rst_n rst_logic_n vlogic in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 win0 win1 win2 win3 win4 win5 win6 win7 win8 win9 win10 win11 win12 win13 win14 win15 index0 index1 index2 index3 valid
 
 * BIAS
 xbias vdda vssa iref pd pdb nib vcg nk ptail pcas pstarve wta_bias
@@ -44,6 +44,9 @@ xout12 vdda vssa o12 win12 pstarve pd pdb wta_out
 xout13 vdda vssa o13 win13 pstarve pd pdb wta_out
 xout14 vdda vssa o14 win14 pstarve pd pdb wta_out
 xout15 vdda vssa o15 win15 pstarve pd pdb wta_out
+
+* LOGIC SUPPLY
+xsupply vccd vssd pd rst_n vlogic rst_logic_n index0 index1 index2 index3 valid wta_logic_supply
 
 * WIRING
 Cwd0 d0 vssa 5f $ estimated, row amplifier to the array

@@ -2,16 +2,16 @@
 
 set here [file dirname [file normalize [info script]]]
 
-proc series {prefix} {
+proc series {prefix {count 16}} {
     set names {}
-    for {set channel 0} {$channel < 16} {incr channel} {
+    for {set channel 0} {$channel < $count} {incr channel} {
         lappend names $prefix$channel
     }
     return [join $names " "]
 }
 
 set lines [list "* wta16, typed out by circuit/wta16.tcl" ""]
-lappend lines ".subckt wta16 vdda vssa iref pd [series in] [series win]" "" \
+lappend lines ".subckt wta16 vdda vssa vccd vssd iref pd rst_n rst_logic_n vlogic [series in] [series win] [series index 4] valid" "" \
     "* BIAS" \
     "xbias vdda vssa iref pd pdb nib vcg nk ptail pcas pstarve wta_bias" "" \
     "* ROW AMPLIFIERS"
@@ -25,6 +25,9 @@ lappend lines "" "* ARRAY" \
 for {set channel 0} {$channel < 16} {incr channel} {
     lappend lines "xout$channel vdda vssa o$channel win$channel pstarve pd pdb wta_out"
 }
+
+lappend lines "" "* LOGIC SUPPLY" \
+    "xsupply vccd vssd pd rst_n vlogic rst_logic_n [series index 4] valid wta_logic_supply"
 
 # WIRING
 # Estimated loads of the wires between the drawn array and the blocks that are

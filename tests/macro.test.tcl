@@ -113,24 +113,55 @@ check supply_known {
 } {abs($result - 0.9) < 1e-3}
 
 # POWER-DOWN
+# 12 nA from vdda and 3 nA from vccd, with the logic's pins and rail low.
+proc powerdown_table {times args} {
+    set zeros [lrepeat [llength $times] 0.0]
+    set columns [list i(vdda) [lrepeat [llength $times] -12e-9] i(vccd) [lrepeat [llength $times] -3e-9] \
+        v(vlogic) [lrepeat [llength $times] 0.002]]
+    foreach pin {valid idx0 idx1 idx2 idx3} {
+        lappend columns v($pin) $zeros
+    }
+    for {set channel 0} {$channel < 16} {incr channel} {
+        lappend columns v(in$channel) [lrepeat [llength $times] [expr {$channel == 4 ? -0.02 : 0.01}]]
+    }
+    return [outputs $times {*}$columns {*}$args]
+}
+
 check powerdown_known {
     set times [grid 40e-6]
-    set args [list i(vdda) [lrepeat [llength $times] -12e-9]]
-    for {set channel 0} {$channel < 16} {incr channel} {
-        lappend args v(in$channel) [lrepeat [llength $times] [expr {$channel == 4 ? -0.02 : 0.01}]]
-    }
-    set table [outputs $times {*}$args]
+    set result [run_figures {macro::powerdown [powerdown_table $times] $vdd}]
+    list [dict get $result i_pd_na] [dict get $result min_in_v] [dict get $result i_vdda_na] \
+        [dict get $result i_vccd_na] [dict get $result v_rail_mv]
+} {abs([lindex $result 0] - 15) < 1e-3 && abs([lindex $result 1] + 0.02) < 1e-9 &&
+   abs([lindex $result 2] - 12) < 1e-3 && abs([lindex $result 3] - 3) < 1e-3 && abs([lindex $result 4] - 2) < 1e-3}
+
+check powerdown_logic_larger {
+    set times [grid 40e-6]
+    set table [powerdown_table $times i(vdda) [lrepeat [llength $times] -2e-9] i(vccd) [lrepeat [llength $times] -30e-9]]
     set result [run_figures {macro::powerdown $table $vdd}]
-    list [dict get $result i_pd_na] [dict get $result min_in_v]
-} {abs([lindex $result 0] - 12) < 1e-3 && abs([lindex $result 1] + 0.02) < 1e-9}
+    list [dict get $result i_pd_na] [dict get $result i_vccd_na]
+} {abs([lindex $result 0] - 32) < 1e-3 && abs([lindex $result 1] - 30) < 1e-3}
 
 check_error powerdown_output_asserted {
     set times [grid 40e-6]
-    set args [list i(vdda) [lrepeat [llength $times] -12e-9] v(win2) [lrepeat [llength $times] $high]]
-    for {set channel 0} {$channel < 16} {incr channel} {
-        lappend args v(in$channel) [lrepeat [llength $times] 0.0]
-    }
-    run_figures {macro::powerdown [outputs $times {*}$args] $vdd}
+    run_figures {macro::powerdown [powerdown_table $times v(win2) [lrepeat [llength $times] $high]] $vdd}
+}
+
+check_error powerdown_valid_high {
+    set times [grid 40e-6]
+    run_figures {macro::powerdown [powerdown_table $times v(valid) [lrepeat [llength $times] $high]] $vdd}
+}
+
+check_error powerdown_index_high {
+    set times [grid 40e-6]
+    run_figures {macro::powerdown [powerdown_table $times v(idx3) [lrepeat [llength $times] $high]] $vdd}
+}
+
+check_error powerdown_no_vccd {
+    set times [grid 40e-6]
+    set table [powerdown_table $times]
+    dict unset table i(vccd)
+    run_figures {macro::powerdown $table $vdd}
 }
 
 # MISMATCH
@@ -187,20 +218,93 @@ proc readout_table {times events} {
     for {set bit 0} {$bit < 4} {incr bit} {
         lappend args v(idx$bit) [lindex $bits $bit]
     }
-    return [outputs $times {*}$args]
+    return [outputs $times {*}$args {*}[logic_rail $times $::rail_events]]
 }
+
+# The rail is at vssd until 5.2 us, 10 mV short of vccd until 6 us and at vccd
+# after; the held reset rises at reset_at.
+proc logic_rail {times events} {
+    lassign $events reset_at
+    set rail {}
+    set reset {}
+    foreach t $times {
+        lappend rail [expr {$t < 5.2e-6 ? 0.0 : ($t < 6e-6 ? $::high - 0.01 : $::high)}]
+        lappend reset [expr {$t >= $reset_at ? $::high : 0.0}]
+    }
+    return [list v(vlogic) $rail v(rst_logic_n) $reset v(vccd) [lrepeat [llength $times] $::high]]
+}
+set rail_events {5.35e-6}
 
 set wake_events {25.05e-6 1 12  70e-6 0 12  72e-6 1 3  110e-6 0 3  112e-6 1 7}
 
 check wakeup_known {
     set times [grid 145e-6]
     set result [run_figures {macro::wakeup [readout_table $times $wake_events] $vdd}]
-    list [dict get $result t_wake_us] [dict get $result index_errors]
-} {abs([lindex $result 0] - 20.0) < 0.11 && [lindex $result 1] == 0}
+    list [dict get $result t_wake_us] [dict get $result index_errors] \
+        [dict get $result t_logic_reset_us] [dict get $result rail_deficit_mv]
+} {abs([lindex $result 0] - 20.0) < 0.11 && [lindex $result 1] == 0 &&
+   abs([lindex $result 2] - 0.3) < 0.06 && abs([lindex $result 3] - 10.0) < 0.01}
+
+check wakeup_reset_late {
+    set times [grid 145e-6]
+    set ::rail_events {6.55e-6}
+    set result [run_figures {macro::wakeup [readout_table $times $wake_events] $vdd}]
+    set ::rail_events {5.35e-6}
+    list [dict get $result t_logic_reset_us] [dict get $result rail_deficit_mv]
+} {abs([lindex $result 0] - 1.5) < 0.06 && abs([lindex $result 1]) < 0.01}
+
+check_error wakeup_reset_not_held {
+    set times [grid 145e-6]
+    set ::rail_events {0.0}
+    try {
+        run_figures {macro::wakeup [readout_table $times $wake_events] $vdd}
+    } finally {
+        set ::rail_events {5.35e-6}
+    }
+}
+
+check_error wakeup_reset_never_released {
+    set times [grid 145e-6]
+    set ::rail_events {1.0}
+    try {
+        run_figures {macro::wakeup [readout_table $times $wake_events] $vdd}
+    } finally {
+        set ::rail_events {5.35e-6}
+    }
+}
+
+check_error wakeup_no_rail {
+    set times [grid 145e-6]
+    set table [readout_table $times $wake_events]
+    dict unset table v(vlogic)
+    run_figures {macro::wakeup $table $vdd}
+}
 
 check wakeup_wrong_window {
     set times [grid 145e-6]
     set events [linsert $wake_events end 120e-6 1 0 121e-6 1 7]
+    dict get [run_figures {macro::wakeup [readout_table $times $events] $vdd}] index_errors
+} {$result == 1}
+
+# A mixed code at the edge where valid rises counts only once it has held
+# for 50 ns.
+proc glitch_times {from length} {
+    set times [grid 145e-6]
+    foreach t [list $from [expr {$from + $length / 2}] [expr {$from + $length}]] {
+        lappend times $t
+    }
+    return [lsort -real -unique $times]
+}
+
+check wakeup_edge_glitch {
+    set times [glitch_times 72e-6 1e-9]
+    set events {25.05e-6 1 12  70e-6 0 12  72e-6 1 15  72.001e-6 1 3  110e-6 0 3  112e-6 1 7}
+    dict get [run_figures {macro::wakeup [readout_table $times $events] $vdd}] index_errors
+} {$result == 0}
+
+check wakeup_held_wrong_code {
+    set times [glitch_times 72e-6 60e-9]
+    set events {25.05e-6 1 12  70e-6 0 12  72e-6 1 15  72.06e-6 1 3  110e-6 0 3  112e-6 1 7}
     dict get [run_figures {macro::wakeup [readout_table $times $events] $vdd}] index_errors
 } {$result == 1}
 

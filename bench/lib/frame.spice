@@ -2,12 +2,17 @@
 
 * supplies and reference
 Vdda vdda 0 {vdd}
+Vccd vccd 0 {vccd}
 Vstim vstim 0 {vdd}
 Iref vstim iref 100n
 Rpd pdsrc pd 1k
 
+* reset, released at 1 us
+Vrst rstsrc 0 pwl(0 0 1u 0 1.01u {vccd})
+Rrst rstsrc rst_n 1k
+
 * macro
-xdut vdda 0 iref pd in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 win0 win1 win2 win3 win4 win5 win6 win7 win8 win9 win10 win11 win12 win13 win14 win15 wta16
+xdut vdda 0 vccd 0 iref pd rst_n rst_logic_n vlogic in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 win0 win1 win2 win3 win4 win5 win6 win7 win8 win9 win10 win11 win12 win13 win14 win15 idx0 idx1 idx2 idx3 valid wta16
 
 * logic input and wiring on every output
 Cwin0 win0 0 10f
@@ -26,6 +31,12 @@ Cwin12 win12 0 10f
 Cwin13 win13 0 10f
 Cwin14 win14 0 10f
 Cwin15 win15 0 10f
+Cidx0 idx0 0 10f
+Cidx1 idx1 0 10f
+Cidx2 idx2 0 10f
+Cidx3 idx3 0 10f
+Cvalid valid 0 10f
+Cwrst rst_logic_n 0 30f $ reset tree of the logic
 
 * detectors
 xdet0 in0 0 iset0 detector w={det_w} l={det_l}

@@ -4,6 +4,7 @@ source [file join [file dirname $here] phases.tcl]
 
 namespace eval macro {
     variable settle_margin_us 0.5
+    variable hold_ns 50
 }
 
 # OUTPUT STATE
@@ -101,6 +102,25 @@ proc macro::judge_time {span} {
     return [expr {[dict get $span end] - $::macro::settle_margin_us * 1e-6}]
 }
 
+# A readout state counts once it has held for hold_ns. index and valid are
+# registered on the same clock edge, and their drivers' rising and falling
+# delays differ by about 0.1 ns, so a mixed code lasts that long at the edge.
+# A receiver samples them on the clock, a period later.
+proc macro::held {table index vdd} {
+    set times [column $table time]
+    set state [readout_at $table $index $vdd]
+    set until [expr {[lindex $times $index] + $::macro::hold_ns * 1e-9}]
+    for {set next [expr {$index + 1}]} {$next < [llength $times]} {incr next} {
+        if {[lindex $times $next] >= $until} {
+            return 1
+        }
+        if {[readout_at $table $next $vdd] ne $state} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # INDEX ERRORS
 # A judged phase must end with valid asserted on its channel, and valid may
 # never show a channel other than the old or the new winner.
@@ -121,7 +141,7 @@ proc macro::index_errors {table bench vdd} {
         foreach t $times {
             if {$t >= [dict get $span start] && $t < [dict get $span end]} {
                 lassign [readout_at $table $index $vdd] valid code
-                if {$valid && $code ni $allowed} {
+                if {$valid && $code ni $allowed && [held $table $index $vdd]} {
                     incr errors
                     break
                 }
@@ -234,7 +254,19 @@ proc macro::powerdown {table vdd} {
     if {[llength [winners $table $to $vdd]]} {
         error "macro: an output is asserted in power-down"
     }
-    measure::figure i_pd_na [expr {abs([average $table i(vdda) $from $to]) * 1e9}]
+    foreach pin {valid idx0 idx1 idx2 idx3} {
+        if {[measure::value_at [column $table time] [column $table v($pin)] $to] > $vdd / 2} {
+            error "macro: $pin is high in power-down"
+        }
+    }
+
+    # The logic's rail sits at vssd, so vccd carries the header's off current.
+    set analog [expr {abs([average $table i(vdda) $from $to]) * 1e9}]
+    set logic [expr {abs([average $table i(vccd) $from $to]) * 1e9}]
+    measure::figure i_vdda_na $analog
+    measure::figure i_vccd_na $logic
+    measure::figure i_pd_na [expr {$analog + $logic}]
+    measure::figure v_rail_mv [expr {[measure::value_at [column $table time] [column $table v(vlogic)] $to] * 1e3}]
     measure::figure min_in_v $lowest
 }
 
@@ -247,6 +279,19 @@ proc macro::wakeup {table vdd} {
     }
     measure::figure t_wake_us [expr {($rise - $release) * 1e6}]
     measure::figure index_errors [index_errors $table wakeup $vdd]
+
+    # The logic's reset must be held through power-down and let go once its rail is up.
+    set times [column $table time]
+    if {[measure::value_at $times [column $table v(rst_logic_n)] $release] > $vdd / 2} {
+        error "macro: the logic's reset is not held in power-down"
+    }
+    set reset [measure::cross $times [column $table v(rst_logic_n)] [expr {$vdd / 2}] rise $release]
+    if {$reset eq ""} {
+        error "macro: the logic's reset was never released"
+    }
+    set deficit [expr {[measure::value_at $times [column $table v(vccd)] $reset] - [measure::value_at $times [column $table v(vlogic)] $reset]}]
+    measure::figure t_logic_reset_us [expr {($reset - $release) * 1e6}]
+    measure::figure rail_deficit_mv [expr {$deficit * 1e3}]
 }
 
 proc macro::function {table vdd} {

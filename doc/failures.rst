@@ -296,3 +296,34 @@ Decision time after extraction
    margin") the same testbench gives 8.62 us on the extraction (commit
    fe7a0d2), and 8.95 us once wta16 carries the estimated wires to the undrawn
    blocks (CI run of b74f049).
+
+Readout logic and its supply
+----------------------------
+
+The entries below come from the logic testbenches in Icarus (``signoff sim
+signoff/wta16.toml logic``) and from the wakeup testbench at sf_cold on the
+schematic of every block but the array, which is the extraction (``signoff sim
+-j 3 signoff/wta16.toml wakeup --corner sf_cold``, on the commit that added
+the switched supply).
+
+Reset held from time zero missed by the flip-flops
+   With rst_n and pd initialised low and high in their declarations, the
+   asynchronous clears saw no edge, the gated clock never ran, and every
+   register came out of reset unknown. Both testbenches now leave the inputs
+   unknown for the first nanosecond and then assert them, as a supply ramp
+   would.
+
+``$isunknown`` on a concatenation
+   In Icarus 13, ``$isunknown({valid, index})`` returned 1 with valid at 1 and
+   index at 1100, and every case failed. The testbench tests the XOR reduction
+   of the outputs against x, and the reset test compares each bit with 0 and 1.
+
+Mixed index at the edge where valid rises
+   With the logic's outputs driven by buffers on the switched rail, the
+   wakeup testbench counted one index error at sf_cold. At the edge where
+   valid rose, index went from 12 to 3, and its rising bits led its falling
+   bits by about 0.3 ns, so one time point showed valid with code 15. index
+   and valid are registered on the same edge and are read on the clock, so
+   the measurement now counts a readout state only once it has held for
+   50 ns. A state held that long is still counted, and its test holds a 1 ns
+   mixed code that passes and a 60 ns one that fails.

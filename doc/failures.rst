@@ -303,8 +303,8 @@ Readout logic and its supply
 The entries below come from the logic testbenches in Icarus (``signoff sim
 signoff/wta16.toml logic``) and from the wakeup testbench at sf_cold on the
 schematic of every block but the array, which is the extraction (``signoff sim
--j 3 signoff/wta16.toml wakeup --corner sf_cold``, on the commit that added
-the switched supply).
+-j 3 signoff/wta16.toml wakeup --corner sf_cold``, on the tree of commit
+2b043bd before its measurement counted held states only).
 
 Reset held from time zero missed by the flip-flops
    With rst_n and pd initialised low and high in their declarations, the

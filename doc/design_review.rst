@@ -138,9 +138,9 @@ Second reading
      - Each win bit is registered on its own and only the registered word is
        encoded. valid needs two consecutive registered words that are both
        one-hot and equal.
-     - ``wakeup`` and ``function`` through the RTL in co-simulation; a
-       testbench with skewed bits is part of the logic's own testbench
-       (pending)
+     - ``wakeup`` and ``function`` through the RTL in co-simulation; the
+       ``logic`` testbench's cases skew_two_hot_sample, skew_empty_sample
+       and skew_clean_swap change bits 1 to 3 ns from a clock edge
    * - 14
      - The cell may not meet both its 45 degree loop margin and the 10 us
        decision time: sixteen 22 um2 T1 gates put about 2.7 pF on csn and
@@ -215,10 +215,14 @@ them are named in the README, doc/failures.rst and doc/crossings.rst.
      - The readout logic on vccd leaks about 65 to 120 nA at ff and 70 C in
        power-down, against 50 nA, and draws about 0.9 uA at 1 MHz.
      - serious
-     - Not built yet. A header switches the logic's supply off in
-       power-down, its outputs are clamped low and its reset is held until
-       the switched supply settles.
-     - open (``power_switch`` in signoff/pending)
+     - wta_logic_supply in wta16: a pfet_01v8 header (W=4 L=0.35) from
+       vccd to the logic's rail, which is held at vssd in power-down, nfet
+       clamps on index and valid, and a supply-good detector with a release
+       delay that holds the logic's reset until the rail is within 0.1 mV of
+       vccd.
+     - ``powerdown`` adds the vccd current to its figure; ``wakeup`` runs the
+       logic from the held reset through the clamps; ``logic_supply``
+       testbench
    * - 19
      - A tail at a quarter of its ratio leaves no output asserted, so the
        decision testbench errors and the model row fails only by crashing.
@@ -247,8 +251,11 @@ them are named in the README, doc/failures.rst and doc/crossings.rst.
      - A reset test that holds X on win[] after reset would make valid X on
        correct logic.
      - minor
-     - Not built yet. X is to be driven only while reset or pd is asserted.
-     - open (``wta16:spec:logic_reset`` in signoff/pending)
+     - The reset test drives X on win[] and settle_count only while reset or
+       pd is asserted, then known values, and counts the output bits that
+       are ever unknown after the first release. Each phase must also end
+       with valid on its winner.
+     - ``logic`` (logic.unknown_outputs)
    * - 23
      - The loop testbenches took their ac operating point from op and only
        printed the transient's state beside it, so an op in the no-winner

@@ -155,7 +155,7 @@ The test command is `make test`. It checks that the typed-out netlists are curre
 | gnuplot | the plots in doc/plots (not needed for the tests) |
 | signoff | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 
-Other make targets: `make sim BENCH=decision CORNER=sf_cold` runs one testbench at one corner, `make unit` runs the measurement tests alone.
+Other make targets: `make sim BENCH=decision CORNER=sf_cold` runs one testbench at one corner, `make unit` runs the measurement tests alone, and `make logic` runs the readout's own testbench and reset test in Icarus.
 
 Two records are too long for CI and are kept in doc/crossings.rst, which `make crossings` and `make mismatch-corners` write together with the commit they ran on. The first runs the block testbenches (bias, out, array, booster_loop, cell_loop) and the resolution and decision testbenches at twelve crossings of process, supply, temperature and passives that the three corners leave out. The second runs the 40 mismatch seeds at sf_cold and fs_hot. With the array extracted, every crossing met every row (commit 93d7559), and both corners gave 40 of 40 correct winners (commit 1ab0577).
 
@@ -163,7 +163,7 @@ Testbenches start from power-down and ramp pd low with a 100 ns edge. Every inpu
 
 ## Open items
 
-signoff/pending lists every row not met yet and every part of the specification not built yet, and CI prints it. The Verilog-A model with its planted tail fault, the readout's own testbench and reset test with the logic fault, the power switch of the logic supply, the flow and the datasheet are still to come.
+signoff/pending lists every row not met yet and every part of the specification not built yet, and CI prints it. The Verilog-A model with its planted tail fault, the flow and the datasheet are still to come.
 
 ## Repository
 
@@ -173,6 +173,7 @@ signoff/pending lists every row not met yet and every part of the specification 
 | layout/ | the Magic script of the drawn array |
 | crossings/ | the crossings configuration and the script behind `make crossings` and `make mismatch-corners` |
 | rtl/ | readout logic and its co-simulation wrapper |
+| tb/ | the readout's own testbench with its model of the outputs, its reset test, and the script behind the `logic` testbench |
 | bench/ | ngspice testbenches, their schedules, post scripts and shared parts |
 | signoff/ | sign-off configurations, the locked limits and the open items |
 | tests/ | measurement tests (tests/run.tcl), test inputs in tests/cases/, planted faults in tests/faults/ |

@@ -66,3 +66,10 @@ mismatch-corners: rtl layout
 
 clean:
 	rm -rf build
+
+# ROUTED FLOW OF THE READOUT LOGIC
+.PHONY: flow
+FLOW_DIR ?= build/flow
+
+flow:
+	tclsh flow/run.tcl $(FLOW_DIR)

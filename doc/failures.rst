@@ -296,3 +296,29 @@ Decision time after extraction
    margin") the same testbench gives 8.62 us on the extraction (commit
    fe7a0d2), and 8.95 us once wta16 carries the estimated wires to the undrawn
    blocks (CI run of b74f049).
+
+Readout flow
+------------
+
+The figures in this section come from ``make flow`` (ORFS on sky130hd, the
+routed readout logic, power from the flow's own report with a 1 MHz clock and
+rare win changes) with flow/ as it was at that step.
+
+Path slack taken for the end point's slack
+   The first corner report took the worst slack from the path object of each
+   timing end, as ORFS's own critical-path figure does. For a path under a
+   max delay that value is the required time left out, and the slow corner
+   showed -2.93 ns of setup slack where the end point had 16.7 ns. The report
+   now takes the slack of the end point itself.
+
+Clock tree power at 1 MHz
+   The stock clock tree was built of 13 clkbuf_16 with three dummy loads, and
+   took 2.57 uW of the 3.71 uW that the logic drew at the slow corner (2.3 uA).
+   Restricting the tree to clkbuf_2 and clkbuf_4 and leaving out the dummy
+   loads brings the clock to 0.86 uW and the logic to 1.99 uW (1.24 uA).
+
+Routing that stops with violations
+   With the detailed router limited to one iteration, ORFS's route target
+   finished with exit status 0 and left 20 shorts on metal 1. The flow
+   testbench therefore counts the router's last total and its violation report
+   itself, and fails when the two disagree.

@@ -306,10 +306,10 @@ rare win changes) with flow/ as it was at that step.
 
 Path slack taken for the end point's slack
    The first corner report took the worst slack from the path object of each
-   timing end, as ORFS's own critical-path figure does. For a path under a
-   max delay that value is the required time left out, and the slow corner
-   showed -2.93 ns of setup slack where the end point had 16.7 ns. The report
-   now takes the slack of the end point itself.
+   timing end, as ORFS's own critical-path figure does. That path carries no
+   required time, so its slack was the arrival time negated, and the slow
+   corner showed -2.93 ns of setup slack where the end point had 16.7 ns. The
+   report now takes the slack of the end point itself.
 
 Clock tree power at 1 MHz
    The stock clock tree was built of 13 clkbuf_16 with three dummy loads, and

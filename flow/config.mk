@@ -19,7 +19,8 @@ export FAST_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
-# About 60 cells: a 60 um core holds two power straps on met4 and met5.
+# About 170 cells and 2000 um2 with taps: a 60 um core holds them at 55 %
+# and still takes two power straps on met4 and met5.
 export CORE_AREA = 10.12 10.88 70.38 70.72
 export DIE_AREA  = 0 0 80.5 81.6
 export PLACE_DENSITY = 0.45

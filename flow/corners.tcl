@@ -1,3 +1,7 @@
+# The activity is set again so that this report never falls back to the
+# timer's default toggle rate.
+source [file join [file dirname [info script]] activity.tcl]
+
 set report_path [file join $::env(REPORTS_DIR) 6_corners.rpt]
 set report [open $report_path w]
 

@@ -1,4 +1,3 @@
-# Runs the stock ORFS flow on the readout logic into a folder of the caller's.
 lassign $argv folder cores
 if {$folder eq ""} {
     puts stderr "usage: tclsh flow/run.tcl FOLDER ?CORES?"

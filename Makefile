@@ -72,3 +72,10 @@ clean:
 logic:
 	mkdir -p build/logic
 	tclsh tb/logic.tcl build/logic
+
+# ROUTED FLOW OF THE READOUT LOGIC
+.PHONY: flow
+FLOW_DIR ?= build/flow
+
+flow:
+	tclsh flow/run.tcl $(FLOW_DIR)

@@ -1,0 +1,115 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+// F(x) = ln^2(1 + e^x), the EKV interpolation from weak to strong inversion
+`define EKV(x) (((x) > 40.0) ? (x) * (x) : ln(1.0 + exp(x)) * ln(1.0 + exp(x)))
+`define SOFTPLUS(x, w) (((x) / (w) > 40.0) ? (x) : (w) * ln(1.0 + exp((x) / (w))))
+`define SIGMOID(x) (1.0 / (1.0 + exp(-(x))))
+
+// ONE CELL OF THE ARRAY WITH ITS OUTPUT STAGE
+module wta16_cell(vdda, vssa, csn, d, s, iset, pd, win);
+    inout vdda, vssa, csn, d, s, iset, pd, win;
+    electrical vdda, vssa, csn, d, s, iset, pd, win;
+
+    // T1, two fingers as one device
+    parameter real I_S1 = 100n from (0:inf);     // specific current
+    parameter real N1 = 1.3 from (1:3);           // slope factor
+    parameter real VT1 = 0.5;                     // threshold, V_SG at the edge of weak inversion
+    parameter real LAMBDA1 = 0.05 from [0:inf);   // 1/V, saturated output conductance
+
+    // Regulated cascode: s is held near csn + V_SREF while Tc has V_SD to spare
+    parameter real V_SREF = 0.3;
+    parameter real G_REG = 20u from (0:inf);      // gm of Tc times the booster's gain
+    parameter real U_REG = 5m from (0:inf);
+    parameter real U_TC = 50m from (0:inf);       // Tc's triode edge
+
+    // T2, source and body on csn
+    parameter real I_S2 = 1u from (0:inf);
+    parameter real N2 = 1.3 from (1:3);
+    parameter real VT2 = 0.4;
+
+    // C_D, a MOS capacitor from d to vdda; its charge follows V_SG = vdda - d
+    parameter real C_D_DEP = 50f from [0:inf);   // depleted, loser near vdda
+    parameter real C_D_INV = 100f from [0:inf);  // inverted, winner
+    parameter real V_CD = 0.4;                    // V_SG at mid transition
+    parameter real W_CD = 0.05 from (0:inf);      // width of the transition
+    parameter real C_DX = 20f from [0:inf);       // wiring and device caps on d
+    parameter real C_S = 20f from [0:inf);
+
+    // Input: the stimulus current develops V(iset) = I R_IN across the input resistance
+    parameter real R_IN = 1M from (0:inf);
+    parameter real I_B = 10n from [0:inf);        // keep-alive of the row amplifier
+
+    // Output stage: smooth comparator on the T2 current with a first-order lag
+    parameter real I_TH = 1.2u from (0:inf);
+    parameter real I_W = 20n from (0:inf);        // comparator softness
+    parameter real TAU_RISE = 0.5u from (0:inf);
+    parameter real TAU_FALL = 0.5u from (0:inf);
+
+    // Power-down pull-ups on d and s
+    parameter real G_PD = 10u from (0:inf);
+
+    real ut, vsg1, vsd1, i1, vsg2, i2, ic, vcd, qcd, off, target, tau, pdl;
+
+    analog begin
+        ut = $vt;
+        pdl = min(max(V(pd, vssa) / max(V(vdda, vssa), 0.1), 0.0), 1.0);
+
+        // T1
+        vsg1 = V(vdda, csn);
+        vsd1 = V(vdda, s);
+        i1 = I_S1 * (`EKV((vsg1 - VT1) / (2.0 * N1 * ut)) - `EKV((vsg1 - VT1 - N1 * vsd1) / (2.0 * N1 * ut)))
+             * (1.0 + LAMBDA1 * max(vsd1, 0.0));
+        I(vdda, s) <+ i1;
+
+        // regulated cascode, s to d
+        ic = G_REG * `SOFTPLUS(V(s, csn) - V_SREF, U_REG) * tanh(V(s, d) / U_TC);
+        I(s, d) <+ ic;
+
+        // T2 into the output stage
+        vsg2 = V(csn, d);
+        i2 = I_S2 * `EKV((vsg2 - VT2) / (2.0 * N2 * ut));
+        I(csn, vssa) <+ i2;
+
+        // charges on d and s
+        vcd = V(vdda, d);
+        qcd = C_D_DEP * vcd + (C_D_INV - C_D_DEP) * `SOFTPLUS(vcd - V_CD, W_CD);
+        I(vdda, d) <+ ddt(qcd);
+        I(d, vssa) <+ ddt(C_DX * V(d, vssa));
+        I(s, vssa) <+ ddt(C_S * V(s, vssa));
+
+        // input
+        I(iset, vssa) <+ V(iset, vssa) / R_IN;
+        I(d, vssa) <+ V(iset, vssa) / R_IN + I_B * (1.0 - pdl);
+
+        // power-down
+        I(vdda, d) <+ G_PD * pdl * V(vdda, d);
+        I(vdda, s) <+ G_PD * pdl * V(vdda, s);
+
+        // output stage
+        target = V(vdda, vssa) * (1.0 - pdl) * `SIGMOID((i2 - I_TH) / I_W);
+        tau = TAU_FALL + (TAU_RISE - TAU_FALL) * `SIGMOID((target - V(win, vssa)) / 0.05);
+        I(win, vssa) <+ (V(win, vssa) - target) / tau;
+        I(win, vssa) <+ ddt(V(win, vssa));
+    end
+endmodule
+
+// TAIL AND THE CSN NODE
+module wta16_tail(vdda, vssa, csn, pd);
+    inout vdda, vssa, csn, pd;
+    electrical vdda, vssa, csn, pd;
+
+    parameter real I_TAIL = 2u from (0:inf);
+    parameter real V_TSAT = 0.1 from (0:inf);     // tail compliance near vdda
+    parameter real C_CSN = 1.5p from (0:inf);
+    parameter real G_PD = 10u from (0:inf);
+
+    real pdl;
+
+    analog begin
+        pdl = min(max(V(pd, vssa) / max(V(vdda, vssa), 0.1), 0.0), 1.0);
+        I(vdda, csn) <+ I_TAIL * (1.0 - pdl) * tanh(max(V(vdda, csn), 0.0) / V_TSAT);
+        I(vdda, csn) <+ G_PD * pdl * V(vdda, csn);
+        I(csn, vssa) <+ ddt(C_CSN * V(csn, vssa));
+    end
+endmodule

@@ -10,6 +10,7 @@
 module wta16_cell(vdda, vssa, csn, d, s, iset, pd, win);
     inout vdda, vssa, csn, d, s, iset, pd, win;
     electrical vdda, vssa, csn, d, s, iset, pd, win;
+    electrical g;
 
     // T1, two fingers as one device
     parameter real I_S1 = 100n from (0:inf);     // specific current
@@ -17,11 +18,16 @@ module wta16_cell(vdda, vssa, csn, d, s, iset, pd, win);
     parameter real VT1 = 0.5;                     // threshold, V_SG at the edge of weak inversion
     parameter real LAMBDA1 = 0.05 from [0:inf);   // 1/V, saturated output conductance
 
-    // Regulated cascode: s is held near csn + V_SREF while Tc has V_SD to spare
-    parameter real V_SREF = 0.3;
-    parameter real G_REG = 20u from (0:inf);      // gm of Tc times the booster's gain
-    parameter real U_REG = 5m from (0:inf);
-    parameter real U_TC = 50m from (0:inf);       // Tc's triode edge
+    // Tc and its booster. The booster holds s at csn + V_SREF, where its
+    // current equals I_K, and drives Tc's gate g on C_G.
+    parameter real I_SC = 1u from (0:inf);
+    parameter real N_C = 1.3 from (1:3);
+    parameter real VT_C = 0.5;
+    parameter real C_TC = 25f from [0:inf);       // Tc's gate over its channel, half to s and half to d
+    parameter real V_SREF = 0.1;
+    parameter real I_K = 100n from (0:inf);
+    parameter real I_BMAX = 1u from (0:inf);      // the shift line's half of the tail
+    parameter real C_G = 35f from (0:inf);
 
     // T2, source and body on csn
     parameter real I_S2 = 1u from (0:inf);
@@ -39,6 +45,7 @@ module wta16_cell(vdda, vssa, csn, d, s, iset, pd, win);
     // Input: the stimulus current develops V(iset) = I R_IN across the input resistance
     parameter real R_IN = 1M from (0:inf);
     parameter real I_B = 10n from [0:inf);        // keep-alive of the row amplifier
+    parameter real V_PIN = 0.13;                  // input pin level; the row amplifier's CG leaves saturation as d nears it
 
     // Output stage: smooth comparator on the T2 current with a first-order lag
     parameter real I_TH = 1.2u from (0:inf);
@@ -49,7 +56,7 @@ module wta16_cell(vdda, vssa, csn, d, s, iset, pd, win);
     // Power-down pull-ups on d and s
     parameter real G_PD = 10u from (0:inf);
 
-    real ut, vsg1, vsd1, i1, vsg2, i2, ic, vcd, qcd, off, target, tau, pdl;
+    real ut, vsg1, vsd1, i1, vsgc, vsdc, ic, ib, vsg2, i2, vcd, qcd, target, tau, pdl;
 
     analog begin
         ut = $vt;
@@ -62,9 +69,24 @@ module wta16_cell(vdda, vssa, csn, d, s, iset, pd, win);
              * (1.0 + LAMBDA1 * max(vsd1, 0.0));
         I(vdda, s) <+ i1;
 
-        // regulated cascode, s to d
-        ic = G_REG * `SOFTPLUS(V(s, csn) - V_SREF, U_REG) * tanh(V(s, d) / U_TC);
+        // Tc, s to d, symmetric in s and d
+        vsgc = V(s, g);
+        vsdc = V(s, d);
+        if (vsdc >= 0.0)
+            ic = I_SC * (`EKV((vsgc - VT_C) / (2.0 * N_C * ut)) - `EKV((vsgc - VT_C - N_C * vsdc) / (2.0 * N_C * ut)));
+        else
+            ic = -I_SC * (`EKV((V(d, g) - VT_C) / (2.0 * N_C * ut)) - `EKV((V(d, g) - VT_C + N_C * vsdc) / (2.0 * N_C * ut)));
         I(s, d) <+ ic;
+        I(g, s) <+ ddt(0.5 * C_TC * V(g, s));
+        I(g, d) <+ ddt(0.5 * C_TC * V(g, d));
+
+        // booster into g against the I_K sink; weak inversion at I_K
+        ib = I_K * `EKV((V(csn, s) + V_SREF) / (2.0 * N1 * ut)) / `EKV(0.0);
+        ib = ib / (1.0 + ib / I_BMAX) * (1.0 - pdl) * tanh(max(V(vdda, g), 0.0) / 0.05);
+        I(vdda, g) <+ ib;
+        I(g, vssa) <+ I_K * (1.0 - pdl) * tanh(max(V(g, vssa), 0.0) / 0.05);
+        I(g, vssa) <+ ddt(C_G * V(g, vssa));
+        I(vdda, g) <+ G_PD * pdl * V(vdda, g);
 
         // T2 into the output stage
         vsg2 = V(csn, d);
@@ -80,7 +102,7 @@ module wta16_cell(vdda, vssa, csn, d, s, iset, pd, win);
 
         // input
         I(iset, vssa) <+ V(iset, vssa) / R_IN;
-        I(d, vssa) <+ V(iset, vssa) / R_IN + I_B * (1.0 - pdl);
+        I(d, vssa) <+ (V(iset, vssa) / R_IN + I_B * (1.0 - pdl)) * (1.0 - exp(-max(V(d, vssa) - V_PIN, 0.0) / ut));
 
         // power-down
         I(vdda, d) <+ G_PD * pdl * V(vdda, d);

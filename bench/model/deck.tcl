@@ -2,9 +2,10 @@ namespace eval deck {
     variable tail_params {I_TAIL C_CSN}
     variable cell_params {
         I_S1 N1 VT1 LAMBDA1 V_SREF I_S2 N2 VT2 C_D_DEP C_D_INV V_CD W_CD I_B
+        I_K I_BMAX C_TC I_SC N_C VT_C V_PIN
         I_TH TAU_RISE TAU_FALL
     }
-    variable channel_params {C_DX C_S}
+    variable channel_params {C_DX C_S C_G}
 }
 
 proc deck::channels {} {

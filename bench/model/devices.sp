@@ -16,6 +16,12 @@ Vg2 csn g2 0.3
 Vo o2 0 0.4
 XM2 o2 g2 csn csn sky130_fd_pr__pfet_01v8_lvt W=12 L=0.4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
+* Tc at the winner's s and d, well on vdda
+Vsc vdda sc @VSDC@
+Vgc sc gc 0.5
+Vdc dc 0 @DWIN@
+XMc dc gc sc vdda sky130_fd_pr__pfet_01v8_lvt W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
 * C_D, its gate ramped down from vdda
 Vcd dcd 0 pwl(0 {vdd} 20u 0)
 XMcd vdda dcd vdda vdda sky130_fd_pr__pfet_01v8_lvt W=2.8 L=4.5 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
@@ -33,6 +39,9 @@ wrdata t1_output.dat i1
 dc Vg2 0 1 0.01
 let i2 = i(Vo)
 wrdata t2_sweep.dat i2
+dc Vgc 0 1.3 0.01
+let ic = i(Vdc)
+wrdata tc_sweep.dat ic
 tran 20n 20u
 let vsg = v(vdda) - v(dcd)
 let icd = i(Vcd)

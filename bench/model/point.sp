@@ -27,7 +27,9 @@ Iac_lose 0 d@LOSER@ dc 0 ac {ac_lose}
 
 @CHANNELS@
 * ARRAY
-xarr vdda vssa csn csn
+* The array's own ammeter gives I_K, the one current that leaves by neither d nor o.
+Varr vdda vdda_array 0
+xarr vdda_array vssa csn csn
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + o0 o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13 o14 o15
 + nk ptail pcas pdb wta_array
@@ -44,7 +46,9 @@ set wr_singlescale
 set wr_vecnames
 tran 20n 30u
 let itail = @TAILSUM@
+let ik = i(Varr) + @DSUM@ - itail
 meas tran itail_tran find itail at=30u > meas.log
+meas tran ik_tran find ik at=30u >> meas.log
 meas tran csn_tran find v(csn) at=30u >> meas.log
 meas tran dwin_tran find v(d@WINNER@) at=30u >> meas.log
 meas tran dlose_tran find v(d@LOSER@) at=30u >> meas.log
@@ -52,8 +56,10 @@ meas tran swin_tran find v(@SWIN@) at=30u >> meas.log
 meas tran slose_tran find v(@SLOSE@) at=30u >> meas.log
 meas tran idwin find i(Vdm@WINNER@) at=30u >> meas.log
 meas tran idlose find i(Vdm@LOSER@) at=30u >> meas.log
+meas tran pin_win find v(in@WINNER@) at=30u >> meas.log
 meas tran iinlose find i(v.xdet@LOSER@.vmeter) at=30u >> meas.log
 echo "itail $&itail_tran" > point.dat
+echo "ik $&ik_tran" >> point.dat
 echo "csn_tran $&csn_tran" >> point.dat
 echo "dwin_tran $&dwin_tran" >> point.dat
 echo "dlose_tran $&dlose_tran" >> point.dat
@@ -62,6 +68,7 @@ echo "slose_tran $&slose_tran" >> point.dat
 echo "idwin $&idwin" >> point.dat
 echo "idlose $&idlose" >> point.dat
 echo "iinlose $&iinlose" >> point.dat
+echo "pin_win $&pin_win" >> point.dat
 op
 echo "csn_op $&v(csn)" >> point.dat
 echo "dwin_op $&v(d@WINNER@)" >> point.dat

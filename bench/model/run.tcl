@@ -7,6 +7,13 @@ source [file join $root bench post macro.tcl]
 set winner 5
 set loser 0
 
+# GEOMETRY OF THE CELL
+# Tc's gate charge scales from the inverted C_D by gate area (W=6 L=0.5
+# against W=2.8 L=4.5). The booster capacitor is the cell's 4 x 4 um MIM.
+set tc_area [expr {6.0 * 0.5}]
+set cd_area [expr {2.8 * 4.5}]
+set booster_cap 35e-15
+
 # RUN ONE DECK
 proc simulate {folder name text} {
     file mkdir $folder
@@ -93,13 +100,14 @@ proc main {} {
         @WINNER@ $winner @LOSER@ $loser @SWIN@ $swin @SLOSE@ $slose \
         @F_CSN@ 30meg @F_WIN@ 30meg @F_LOSE@ 3meg \
         @CHANNELS@ [deck::point_channels $winner 220 200] \
-        @TAILSUM@ [join [lmap k [deck::channels] {string cat "i(Vo$k)"}] +]]]]
+        @TAILSUM@ [join [lmap k [deck::channels] {string cat "i(Vo$k)"}] +] \
+        @DSUM@ [join [lmap k [deck::channels] {string cat "i(Vdm$k)"}] +]]]]
     set point [deck::read_pairs [file join $block point.dat] {
-        itail csn_tran dwin_tran dlose_tran swin_tran slose_tran idwin idlose iinlose
+        itail ik csn_tran dwin_tran dlose_tran swin_tran slose_tran idwin idlose iinlose pin_win
         csn_op dwin_op dlose_op csn_re csn_im dwin_re dwin_im dlose_re dlose_im}]
     dict with point {}
-    if {$dwin_tran > $csn_tran - 0.2 || $dlose_tran < $csn_tran} {
-        error "model: channel $winner did not win in the point run (d $dwin_tran V, csn $csn_tran V)"
+    if {$dlose_tran - $dwin_tran < 0.1} {
+        error "model: channel $winner did not win in the point run (d $dwin_tran V, loser $dlose_tran V)"
     }
     set offset [expr {max(abs($dwin_op - $dwin_tran), abs($csn_op - $csn_tran))}]
     if {$offset > 0.01} {
@@ -108,7 +116,8 @@ proc main {} {
 
     # DEVICES
     simulate $block devices [fill devices.sp [concat $common [list \
-        @CSN@ $csn_tran @VSG1@ [expr {$vdd - $csn_tran}]]]]
+        @CSN@ $csn_tran @VSG1@ [expr {$vdd - $csn_tran}] \
+        @VSDC@ [expr {$vdd - $swin_tran}] @DWIN@ $dwin_tran]]]
     set table [measure::read_table [file join $block t1_sweep.dat]]
     set t1 [fit::ekv [column $table v-sweep] [column $table i1] $ut 1e-9 1e-6]
     set table [measure::read_table [file join $block t1_output.dat]]
@@ -116,6 +125,8 @@ proc main {} {
     set lambda1 [fit::lambda 0.4 $i_low 0.8 $i_high]
     set table [measure::read_table [file join $block t2_sweep.dat]]
     set t2 [fit::ekv [column $table v-sweep] [column $table i2] $ut 2e-9 6e-6]
+    set table [measure::read_table [file join $block tc_sweep.dat]]
+    set tc [fit::ekv [column $table v-sweep] [column $table ic] $ut 2e-9 2e-6]
     set table [measure::read_table [file join $block cd_ramp.dat]]
     set slope [expr {$vdd / 20e-6}]
     set vsg {}
@@ -143,7 +154,7 @@ proc main {} {
     set c_lose [fit::admittance_cap 3e6 $dlose_re $dlose_im]
     set nets {}
     foreach k [deck::channels] {
-        lappend nets d$k x${k}_s
+        lappend nets d$k x${k}_s g$k
     }
     set wires [fit::net_caps $netlist $nets]
     set c_dx_win [expr {$c_win - [fit::mos_cap_at $cd [expr {$vdd - $dwin_op}]]}]
@@ -156,11 +167,16 @@ proc main {} {
     foreach k [deck::channels] {
         dict set cells $k C_DX [expr {$c_dx_win + [dict get $wires d$k] - [dict get $wires d$winner]}]
         dict set cells $k C_S [expr {$c_s_lose + [dict get $wires x${k}_s] - [dict get $wires x${loser}_s]}]
+        dict set cells $k C_G [expr {$::booster_cap + [dict get $wires g$k]}]
     }
 
     # The winner's booster holds s a fixed step above csn. The ammeter on a
     # loser's d carries its input and I_B.
     set v_sref [expr {$swin_tran - $csn_tran}]
+    set c_tc [expr {[dict get $cd c_inv] * $::tc_area / $::cd_area}]
+    if {$ik <= 0.0} {
+        error "model: no I_K in the array's supply ($ik A)"
+    }
     set i_b [expr {abs($idlose) - abs($iinlose)}]
     if {$i_b <= 0.0} {
         error "model: no keep-alive current on d$loser ($idlose A against $iinlose A in)"
@@ -172,7 +188,8 @@ proc main {} {
         I_S2 [dict get $t2 is] N2 [dict get $t2 n] VT2 [dict get $t2 vt] \
         C_D_DEP [dict get $cd c_dep] C_D_INV [dict get $cd c_inv] \
         V_CD [dict get $cd v_cd] W_CD [dict get $cd w_cd] \
-        V_SREF $v_sref I_B $i_b \
+        V_SREF $v_sref I_B $i_b I_K $ik I_BMAX [expr {$itail_nominal / 2.0}] C_TC $c_tc V_PIN $pin_win \
+        I_SC [dict get $tc is] N_C [dict get $tc n] VT_C [dict get $tc vt] \
         I_TH [dict get $out ithr] TAU_RISE $tau_rise TAU_FALL $tau_fall]
     deck::write_params [file join $dir params.dat] $params $cells
 
@@ -209,6 +226,13 @@ proc main {} {
     measure::figure n2 [dict get $t2 n]
     measure::figure vt2_v [dict get $t2 vt]
     measure::figure t2_fit_rms_pct [dict get $t2 rms_pct]
+    measure::figure i_sc_na [expr {[dict get $tc is] * 1e9}]
+    measure::figure n_c [dict get $tc n]
+    measure::figure vt_c_v [dict get $tc vt]
+    measure::figure tc_fit_rms_pct [dict get $tc rms_pct]
+    measure::figure c_tc_ff [expr {$c_tc * 1e15}]
+    measure::figure i_k_na [expr {$ik * 1e9}]
+    measure::figure v_pin_v $pin_win
     measure::figure c_d_dep_ff [expr {[dict get $cd c_dep] * 1e15}]
     measure::figure c_d_inv_ff [expr {[dict get $cd c_inv] * 1e15}]
     measure::figure v_cd_v [dict get $cd v_cd]

@@ -353,3 +353,19 @@ Routing that stops with violations
    finished with exit status 0 and left 20 shorts on metal 1. The flow
    testbench therefore counts the router's last total and its violation report
    itself, and fails when the two disagree.
+
+Model
+-----
+
+Tail fault at 0.7 of the mirror ratio
+   With the tail's reference diode drawn wider by 1/0.7, the transistors at
+   fs_hot never dropped the old winner's output in the decision testbench
+   (the new one rose at 53.6 us), so the model testbench stopped with no
+   decision and the fault crashed instead of moving the tail row (``signoff
+   run -j 6 signoff/wta16.toml`` on commit 0ed1ef4). At fs_hot the losers'
+   leakage and the output threshold of about 0.6 of the tail leave little
+   room once the tail shrinks. The planted fault now draws the diode wider by
+   1/0.8. The transistors then decide at every corner, and the fitted tail
+   falls to 1.42, 1.49 and 1.44 uA at tt, sf_cold and fs_hot against the row's
+   1.55 uA (``signoff sim signoff/wta16.toml model --corner C`` on a patched
+   copy of commit 93f4c26).

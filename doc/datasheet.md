@@ -37,7 +37,7 @@ The core is Lazzaro's network of PMOS cells on a shared common-source node (thes
 
 ## Operation
 
-In normal operation the inputs are drawn out of `in[i]` by the sensor's detectors, and each input pin is held near 0.13 V by a common-gate device. A new winner takes over within 10 us of a 20 nA lead (9 % at 220 nA), and the readout follows within three clock cycles.
+In normal operation the inputs are drawn out of `in[i]` by the sensor's detectors, and each input pin is held near 0.13 V by a common-gate device. A new winner takes over within 10 us of a 20 nA lead (9 % at 220 nA), and `valid` follows within three clock edges of the new output.
 
 With `pd` asserted, every bias line is clamped, the array's drains are pulled to vdda, every output stage is opened, and `win[]` is forced low. A pfet_01v8 header (W=4 L=0.35) disconnects the logic's rail from vccd and an nfet holds that rail at vssd. nfet clamps hold `index` and `valid` low. After `pd` falls, the rail returns within about 0.2 us, and the logic's reset is released only once a detector on the rail has seen it settle (0.20 to 0.31 us after `pd` falls in the wakeup testbench).
 
@@ -46,11 +46,11 @@ With `pd` asserted, every bias line is clamped, the array's drains are pulled to
 | Event (clk at 1 MHz) | Clock edges after pd falls |
 |---|---|
 | reset release synchronised | 2 |
-| settle count reached | settle_count + 3 |
-| first word taken into the agreement check | settle_count + 3 |
-| `valid` asserted, if the two words agree | settle_count + 4 |
+| settle count reached, first word registered | settle_count + 3 |
+| first word taken into the agreement check | settle_count + 4 |
+| `valid` asserted, if the first two words agree | settle_count + 5 |
 
-The first word is sampled at least settle_count + 2 us after `pd` falls. The table below gives the time from `pd` falling until the outputs show exactly the correct winner and hold it, read from the wakeup and resolution testbenches of the run named under Results (extracted array).
+The first edge after `pd` falls counts as edge 1, so the first word is registered at least settle_count + 2 us after `pd` falls. With a count of 16 this puts `valid` at edge 21, which is the 20.46 us measured on the whole macro. The table below gives the time from `pd` falling until the outputs show exactly the correct winner and hold it, read from the wakeup and resolution testbenches of the run named under Results (extracted array).
 
 | Scene at wake-up | tt | sf_cold | fs_hot | least settle_count |
 |---|---|---|---|---|

@@ -122,6 +122,7 @@ set cells {}
 foreach k [deck::channels] {
     dict set cells $k C_DX [expr {($k + 1) * 1e-15}]
     dict set cells $k C_S 20e-15
+    dict set cells $k C_G 30e-15
 }
 set path /tmp/model_test_params_[pid].dat
 deck::write_params $path $params $cells

@@ -227,10 +227,12 @@ them are named in the README, doc/failures.rst and doc/crossings.rst.
      - A tail at a quarter of its ratio leaves no output asserted, so the
        decision testbench errors and the model row fails only by crashing.
      - serious
-     - Not built yet. The model's command bench will print its fitted I_TAIL
-       under a row of the project's own, and the fault sets the tail near 0.7
-       of its ratio so the transistors still decide.
-     - open (``fault_tail_quarter`` in signoff/pending)
+     - The model's command testbench prints its fitted I_TAIL under the row
+       ``model_tail_current`` (1.55 to 2.45 uA). At 0.7 of the ratio the
+       transistors still failed to drop the old winner at fs_hot, so the
+       planted fault sets the tail at 0.8 of its ratio, where they decide at
+       every corner and the fitted tail falls to 1.42 to 1.49 uA.
+     - ``tail_ratio`` fault failing ``model_tail_current``
    * - 20
      - At fs_hot the winner of a 2 % lead clears the output threshold by
        about one threshold sigma, and the mismatch row runs at tt alone.

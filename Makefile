@@ -79,3 +79,9 @@ FLOW_DIR ?= build/flow
 
 flow:
 	tclsh flow/run.tcl $(FLOW_DIR)
+
+# MODEL SWEEPS, OUTSIDE CI
+# Fits the model at each corner through signoff and writes doc/model_sweeps.rst.
+.PHONY: model-sweeps
+model-sweeps: rtl layout
+	tclsh bench/model/sweeps.tcl

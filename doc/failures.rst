@@ -357,6 +357,25 @@ Routing that stops with violations
 Model
 -----
 
+The first two entries come from ``signoff sim -j 3 signoff/wta16.toml model
+--corner CORNER`` on the extracted array, with the model as it was at that
+step.
+
+Cascode without its booster node
+   With Tc and the booster folded into one regulating conductance, the model
+   decided in 2.88 us at fs_hot against 4.92 us on the transistors (41 %).
+   When a new winner's s reaches regulation, the booster must lift Tc's gate
+   by about 1 V, and Tc's channel charge (about 23 fF) holds d for more than
+   a microsecond. The model now has Tc as an EKV device with its gate g on
+   C_G, driven by the booster against I_K, and couples half of Tc's gate
+   charge to s and half to d. fs_hot then agrees within 1 %.
+
+Ideal input sink
+   With the booster node added, sf_cold woke into a relaxation oscillation,
+   and every d was pulled below vssa by the ideal input current. The input
+   sink now stops at the pin level read from the point run, as the row
+   amplifier's CG does, and the losers settle near vdda.
+
 Tail fault at 0.7 of the mirror ratio
    With the tail's reference diode drawn wider by 1/0.7, the transistors at
    fs_hot never dropped the old winner's output in the decision testbench

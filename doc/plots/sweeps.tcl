@@ -1,0 +1,83 @@
+#!/usr/bin/env tclsh
+
+set here [file dirname [file normalize [info script]]]
+set record [file join [file dirname $here] model_sweeps.rst]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] sweeps_[pid]]
+file mkdir $scratch
+
+# TABLES OF THE RECORD
+# Rows of a table are kept under the corner section they sit in and the
+# table's first heading, as pairs of numbers.
+set channel [open $record]
+set corner ""
+set heading ""
+set inside 0
+foreach line [split [read $channel] "\n"] {
+    if {[regexp {^Corner (\w+)} $line -> name]} {
+        set corner $name
+        continue
+    }
+    if {[regexp {^=+\s} $line]} {
+        incr inside
+        continue
+    }
+    if {$inside % 3 == 1 && [regexp {^(\S.*?)\s{2,}} $line -> first]} {
+        set heading $first
+        continue
+    }
+    if {$inside % 3 == 2 && [regexp {^([0-9.]+) (%|nA)\s+([0-9.]+)} $line -> x - y]} {
+        set points {}
+        if {[info exists tables] && [dict exists $tables $corner $heading]} {
+            set points [dict get $tables $corner $heading]
+        }
+        dict set tables $corner $heading [linsert $points end [list $x $y]]
+    }
+}
+close $channel
+if {![info exists tables] || [llength [dict keys $tables]] != 3} {
+    puts stderr "sweeps: $record does not hold three corners"
+    exit 1
+}
+
+proc gnuplot {script} {
+    set channel [open "|gnuplot" w]
+    puts $channel $script
+    close $channel
+}
+
+proc draw {name heading title xlabel ylabel logscale} {
+    global tables scratch here
+    set lines {}
+    set index 0
+    foreach corner {tt sf_cold fs_hot} {
+        if {![dict exists $tables $corner $heading]} {
+            puts stderr "sweeps: no table '$heading' at $corner"
+            exit 1
+        }
+        set data [file join $scratch ${name}_$corner.dat]
+        set channel [open $data w]
+        foreach point [dict get $tables $corner $heading] {
+            puts $channel [join $point " "]
+        }
+        close $channel
+        incr index
+        lappend lines "'$data' using 1:2 with linespoints lc $index lw 2 title '$corner'"
+    }
+    gnuplot "
+set terminal pngcairo size 640,400 font ',9' noenhanced
+set output '[file join $here $name.png]'
+set title \"$title\"
+[expr {$logscale ? "set logscale x" : ""}]
+set xlabel '$xlabel'
+set ylabel '$ylabel'
+set grid
+plot [join $lines {, }]
+"
+}
+
+draw model_decision "Lead at 200 nA" "Decision time against lead at 200 nA (Verilog-A model, model sweeps record)" \
+    "lead (%)" "decision time (us)" 1
+draw model_share "Lead" "Winner's share of the tail against lead (Verilog-A model, model sweeps record)" \
+    "lead (%)" "share of the tail" 1
+
+file delete -force $scratch

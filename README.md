@@ -174,7 +174,7 @@ Testbenches start from power-down and ramp pd low with a 100 ns edge. Every inpu
 
 ## Open items
 
-signoff/pending lists every row not met yet and every part of the specification not built yet, and CI prints it. Only the model's long sweeps remain: they are not recorded yet.
+signoff/pending lists every row not met yet and every part of the specification not built yet, and CI prints it. Nothing is open. The stretch decision time of 3 us is not met at any corner, and the 0.5 % stretch resolution is met at tt only. Stretch rows gate nothing. The model's long sweeps are recorded in doc/model_sweeps.rst by `make model-sweeps`, with the one sweep point that failed.
 
 ## Repository
 

@@ -67,7 +67,7 @@ The plot is drawn by doc/plots/array.py (`make plots-layout`) from the same GDS.
 
 ## Results
 
-The figures below come from `signoff run -j 6 signoff/wta16.toml` on commit 0ed1ef4 and from `signoff run signoff/wta_array.toml` made by `.ci/run` on a clean clone of commit b74f049 (the drawn array has not changed since), at the three corners of the specification: tt (1.80 V, 27 C), sf_cold (sf, 1.62 V, 0 C) and fs_hot (fs, 1.98 V, 70 C). In every macro testbench the array is the extraction of the drawn layout, and the bias bank, row amplifiers and output stages are schematics with estimated wire loads. The Source column says which netlist of the array each row used. signoff's own table calls every row of wta16 "schematic", because a configuration of kind models labels its rows so; its run notes name wta_bias, wta_rowamp and wta_out as the blocks simulated from SPICE, and its netlist of wta_array is the extraction. Every row of wta16 was met in that run. It ended SIGNOFF FAIL only because the planted tail fault crashed the transistor decision at fs_hot and because the model's pending row was then met; both were mended after it (see doc/failures.rst). The wta_array run ended SIGNOFF PASS. doc/datasheet.md carries the full table, the supply currents on both supplies and the readout's timing.
+The figures below come from `signoff run -j 6 signoff/wta16.toml` on commit 0ed1ef4 and from `signoff run signoff/wta_array.toml` made by `.ci/run` on a clean clone of commit b74f049 (the drawn array has not changed since), at the three corners of the specification: tt (1.80 V, 27 C), sf_cold (sf, 1.62 V, 0 C) and fs_hot (fs, 1.98 V, 70 C). In every macro testbench the array is the extraction of the drawn layout, and the bias bank, row amplifiers and output stages are schematics with estimated wire loads. The Source column says which netlist of the array each row used. signoff's own table calls every row of wta16 "schematic", because a configuration of kind models labels its rows so; its run notes name wta_bias, wta_rowamp and wta_out as the blocks simulated from SPICE, and its netlist of wta_array is the extraction. Every row of wta16 was met in that run. `.ci/run` on a clean clone of commit 82b6af4 then gave the same figures for every row, and both configurations ended SIGNOFF PASS with all four planted faults caught (11.1 min). doc/datasheet.md carries the full table, the supply currents on both supplies and the readout's timing.
 
 | Row | Limit | Source | tt | sf_cold | fs_hot |
 |---|---|---|---|---|---|

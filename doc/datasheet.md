@@ -62,7 +62,7 @@ In every one of these wake-ups no output other than the winner's was asserted wh
 
 ## Results
 
-The figures come from `signoff run -j 6 signoff/wta16.toml` on commit 0ed1ef4. Corners: tt (1.80 V, 27 C), sf_cold (sf, 1.62 V, 0 C, high passives) and fs_hot (fs, 1.98 V, 70 C, low passives). In every macro testbench the array is the extraction of the drawn layout, and the bias bank, row amplifiers, output stages and logic supply block are schematics with estimated wire loads. signoff labels every row of this configuration "schematic" (its kind labels rows so), while its netlist of wta_array is the extraction.
+The figures come from `signoff run -j 6 signoff/wta16.toml` on commit 0ed1ef4, and `.ci/run` on a clean clone of commit 82b6af4 gave the same figure for every row and ended SIGNOFF PASS on both configurations. Corners: tt (1.80 V, 27 C), sf_cold (sf, 1.62 V, 0 C, high passives) and fs_hot (fs, 1.98 V, 70 C, low passives). In every macro testbench the array is the extraction of the drawn layout, and the bias bank, row amplifiers, output stages and logic supply block are schematics with estimated wire loads. signoff labels every row of this configuration "schematic" (its kind labels rows so), while its netlist of wta_array is the extraction.
 
 | Row | Limit | Source | tt | sf_cold | fs_hot |
 |---|---|---|---|---|---|

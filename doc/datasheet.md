@@ -133,7 +133,7 @@ The array is drawn from the kit's device generators (layout/wta_array.tcl). It m
 
 ## Model curves
 
-The long sweeps run on the Verilog-A model, fitted at each corner on the extracted array (`make model-sweeps`, model sweeps record, made from commit bf2def8). At tt the decision at 200 nA takes 4.6 us at a 20 % lead and 42 us at a 1 % lead, and at a 10 % lead it takes 5.7 us at 300 nA and 40 us at 20 nA. At sf_cold the model's decision time does not fall steadily with the lead (11.6 us at 1 %, 7.4 us at 2 %, 14.4 us at 5 %), which we take to be an artefact of the model that has not been looked into. The model's share at a 2 % lead at fs_hot is 0.968 against 0.831 on the transistors, because it leaves out the losers' leakage. At sf_cold with a 0.5 % lead the model asserts no output, the one failure in the record. Both spot checks against the transistors lie within 25 % at every corner.
+The long sweeps run on the Verilog-A model, fitted at each corner on the extracted array (`make model-sweeps`, model sweeps record, made from commit bf2def8 of the model branch, whose model and circuits equal those released here). At tt the decision at 200 nA takes 4.6 us at a 20 % lead and 42 us at a 1 % lead, and at a 10 % lead it takes 5.7 us at 300 nA and 40 us at 20 nA. At sf_cold the model's decision time does not fall steadily as the margin grows (11.6 us at 1 %, 7.4 us at 2 %, 14.4 us at 5 %), which we take to be an artefact of the model that has not been looked into. The model's share at a 2 % lead at fs_hot is 0.968 against 0.831 on the transistors, because it leaves out the losers' leakage. At sf_cold with a 0.5 % lead the model asserts no output, the one failure in the record. Both spot checks against the transistors lie within 25 % at every corner.
 
 ![decision time against lead, model](plots/model_decision.png)
 

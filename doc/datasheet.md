@@ -104,7 +104,7 @@ The decision transient is drawn by doc/plots/plots.tcl from the CI run of commit
 | vdda | power-down | 0.262 nA | 0.200 nA (sf_cold) | 0.496 nA (fs_hot) | powerdown testbench |
 | vccd | power-down, header off | 0.013 nA | 0.011 nA (sf_cold) | 0.017 nA (fs_hot) | powerdown testbench |
 
-The flow's slow and fast corners are the standard cells' ss at -40 C and 1.60 V and ff at 100 C and 1.95 V, which lie outside the macro's range on the safe side. In operation the macro draws about 3.5 uA in total at typical conditions (2.31 uA analog plus 1.24 to 2.82 uA of logic). In power-down the total stays under 1 nA, because the header removes the logic's leakage.
+The vccd figures in operation come from the `flow` testbench (routed logic, the flow's power report with a 1 MHz clock and rare winner changes) in the CI run of 82b6af4, and the power-down figures from the powerdown testbench of the same run (extracted array, schematic logic supply). The flow's slow and fast corners are the standard cells' ss at -40 C and 1.60 V and ff at 100 C and 1.95 V, which lie outside the macro's range on the safe side. In operation the macro draws about 3.5 uA in total at typical conditions (2.31 uA analog plus 1.24 to 2.82 uA of logic). In power-down the total stays under 1 nA, because the header removes the logic's leakage.
 
 ## Margins
 
@@ -127,7 +127,7 @@ These come from the function testbench at tt of the run named under Results. In 
 
 ## Layout
 
-The array is drawn from the kit's device generators (layout/wta_array.tcl). It measures 50.6 um by 105.5 um (5339 um2), passes Magic and KLayout DRC and matches its schematic in netgen. The routed readout logic is 168 standard cells in 1954 um2, on an 80.5 um by 81.6 um block. The bias bank, row amplifiers, output stages and logic supply block are not drawn.
+The array is drawn from the kit's device generators (layout/wta_array.tcl). It measures 50.6 um by 105.5 um (5339 um2), passes Magic and KLayout DRC and matches its schematic in netgen. The routed readout logic is 168 standard cells in 1954 um2, on an 80.5 um by 81.6 um block (`flow` testbench, CI run of 82b6af4). The bias bank, row amplifiers, output stages and logic supply block are not drawn.
 
 ![drawn array](plots/array.png)
 

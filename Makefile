@@ -38,7 +38,7 @@ typeout:
 	tclsh bench/typeout.tcl
 
 check-typeout: typeout
-	git diff --exit-code -- circuit/wta16.spice bench/stim bench/lib/frame.spice bench/lib/readout.spice
+	git diff --exit-code -- circuit/wta16.spice bench/stim bench/lib/frame.spice bench/lib/frame_ramped.spice bench/lib/readout.spice
 
 # LAYOUT
 # Magic exits cleanly even when the script stops on an error, so the GDS is

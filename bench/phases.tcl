@@ -1,6 +1,7 @@
 namespace eval phases {
     variable edge_us 0.1
     variable schedule
+    variable ramps
 }
 
 # SCENES
@@ -81,6 +82,16 @@ set phases::schedule(wakeup) [list \
     [phases::phase 65  0 [phases::scene 200 3 260] 3 first_change] \
     [phases::phase 105 0 [phases::scene 200 7 240] 7 second_change] \
     [phases::phase 145 0 [phases::scene 200 7 240] any end]]
+
+# START-UP
+# The supplies rise from 0 V with pd held low throughout and channel 5
+# leading. The testbench runs once for each ramp (us), and every phase after
+# the first begins that much later, so each run is judged 50 us after its
+# supplies reach their level.
+set phases::ramps(startup) {1 200}
+set phases::schedule(startup) [list \
+    [phases::phase 0  0 [phases::scene 200 5 300] 5 power_up] \
+    [phases::phase 50 0 [phases::scene 200 5 300] any end]]
 
 # FUNCTION
 # Every channel wins in turn, then a 300 nA input, a tie of two leaders and

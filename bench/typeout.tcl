@@ -46,6 +46,28 @@ proc sweep_sources {} {
         "Bsweep1 0 hyst1 I=vdd/1k*pwl(v(sweep), [join [lmap {x y} $bit1 {format "%.6g, %g" $x $y}] {, }])"]
 }
 
+# SUPPLY RAMPS
+# The testbench runs once with t_ramp and again with second_ramp, and every
+# phase after the first moves with the ramp, so the inputs must stay put.
+proc ramp_params {name schedule} {
+    set ramps $phases::ramps($name)
+    if {[llength $ramps] != 2} {
+        error "typeout: $name needs two ramps, one for each run"
+    }
+    set first [lindex $schedule 0]
+    foreach phase [lrange $schedule 1 end] {
+        foreach key {pd in hyst imax} {
+            if {[dict get $phase $key] ne [dict get $first $key]} {
+                error "typeout: $name changes $key after its first phase"
+            }
+        }
+    }
+    return [list \
+        ".param t_ramp=[lindex $ramps 0]u" \
+        ".param t_stop={t_ramp + [dict get [lindex $schedule end] start]u}" \
+        ".csparam second_ramp=[lindex $ramps 1]e-6"]
+}
+
 file mkdir [file join $here stim]
 foreach name [lsort [array names phases::schedule]] {
     set schedule $phases::schedule($name)
@@ -55,7 +77,11 @@ foreach name [lsort [array names phases::schedule]] {
     }
 
     set lines [list "* Stimulus of the $name testbench, typed out by bench/typeout.tcl from bench/phases.tcl" ""]
-    lappend lines ".param t_stop=[lindex $times end]u"
+    if {[info exists phases::ramps($name)]} {
+        lappend lines {*}[ramp_params $name $schedule]
+    } else {
+        lappend lines ".param t_stop=[lindex $times end]u"
+    }
     set pd_levels {}
     foreach phase $schedule {
         lappend pd_levels [expr {[dict get $phase pd] ? "{vdd}" : 0}]
@@ -105,8 +131,11 @@ proc series {prefix} {
 }
 
 # FRAME
-set lines [list "* Frame of the macro testbenches, typed out by bench/typeout.tcl" ""]
-lappend lines "* supplies and reference" \
+# frame.spice holds the supplies at their level from the start, and
+# frame_ramped.spice raises them from 0 V over t_ramp, with the reference
+# taken from vdda and the reset pin tied to vccd.
+set device "W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+set supplies(frame) [list "* supplies and reference" \
     "Vdda vdda 0 {vdd}" \
     "Vccd vccd 0 {vccd}" \
     "Vstim vstim 0 {vdd}" \
@@ -114,28 +143,50 @@ lappend lines "* supplies and reference" \
     "Rpd pdsrc pd 1k" "" \
     "* reset, released at 1 us" \
     "Vrst rstsrc 0 pwl(0 0 1u 0 1.01u {vccd})" \
-    "Rrst rstsrc rst_n 1k" "" \
-    "* modes: hysteresis from the stimulus, the cascade output from casc" \
-    ".param casc=0" \
-    "Rhyst0 hyst0src hyst0 1k" \
-    "Rhyst1 hyst1src hyst1 1k" \
-    "Vcasc cascsrc 0 {casc ? vdd : 0}" \
-    "Rcasc cascsrc casc_en 1k" "" \
-    "* macro" \
-    "xdut vdda 0 vccd 0 iref pd rst_n rst_logic_n vlogic [series in] [series win] idx0 idx1 idx2 idx3 valid hyst0 hyst1 casc_en imax wta16" "" \
-    "* logic input and wiring on every output"
-for {set channel 0} {$channel < 16} {incr channel} {
-    lappend lines "Cwin$channel win$channel 0 10f"
+    "Rrst rstsrc rst_n 1k" ""]
+set supplies(frame_ramped) [list "* supplies from 0 V" \
+    "Vdda vdda 0 pwl(0 0 {t_ramp} {vdd})" \
+    "Vccd vccd 0 pwl(0 0 {t_ramp} {vccd})" \
+    "Vstim vstim 0 {vdd}" \
+    "Rpd pdsrc pd 1k" "" \
+    "* reference mirrored twice, so iref never rises above vdda" \
+    "Iref0 vstim refn 100n" \
+    "XMrefn refn refn 0 0 sky130_fd_pr__nfet_01v8 $device" \
+    "XMrefs refp refn 0 0 sky130_fd_pr__nfet_01v8 $device" \
+    "XMrefd refp refp vdda vdda sky130_fd_pr__pfet_01v8 $device" \
+    "XMrefo iref refp vdda vdda sky130_fd_pr__pfet_01v8 $device" "" \
+    "* reset tied to vccd" \
+    "Rrst vccd rst_n 1k" ""]
+
+proc write_frame {name supplies} {
+    set lines [list "* Frame of the macro testbenches, typed out by bench/typeout.tcl" ""]
+    lappend lines {*}$supplies \
+        "* modes: hysteresis from the stimulus, the cascade output from casc" \
+        ".param casc=0" \
+        "Rhyst0 hyst0src hyst0 1k" \
+        "Rhyst1 hyst1src hyst1 1k" \
+        "Vcasc cascsrc 0 {casc ? vdd : 0}" \
+        "Rcasc cascsrc casc_en 1k" "" \
+        "* macro" \
+        "xdut vdda 0 vccd 0 iref pd rst_n rst_logic_n vlogic [series in] [series win] idx0 idx1 idx2 idx3 valid hyst0 hyst1 casc_en imax wta16" "" \
+        "* logic input and wiring on every output"
+    for {set channel 0} {$channel < 16} {incr channel} {
+        lappend lines "Cwin$channel win$channel 0 10f"
+    }
+    foreach pin {idx0 idx1 idx2 idx3 valid} {
+        lappend lines "C$pin $pin 0 10f"
+    }
+    lappend lines "Cwrst rst_logic_n 0 30f \$ reset tree of the logic"
+    lappend lines "" "* detectors"
+    for {set channel 0} {$channel < 16} {incr channel} {
+        lappend lines "xdet$channel in$channel 0 iset$channel detector w={det_w} l={det_l}"
+    }
+    write_lines [file join $::here lib $name.spice] $lines
 }
-foreach pin {idx0 idx1 idx2 idx3 valid} {
-    lappend lines "C$pin $pin 0 10f"
+
+foreach frame {frame frame_ramped} {
+    write_frame $frame $supplies($frame)
 }
-lappend lines "Cwrst rst_logic_n 0 30f \$ reset tree of the logic"
-lappend lines "" "* detectors"
-for {set channel 0} {$channel < 16} {incr channel} {
-    lappend lines "xdet$channel in$channel 0 iset$channel detector w={det_w} l={det_l}"
-}
-write_lines [file join $here lib frame.spice] $lines
 
 # READOUT
 set settle_count 16

@@ -25,6 +25,7 @@ namespace eval results {
         wakeup {{wake-up, pd low to valid index (1 MHz, count 16)} bench}
         function_corners {{index errors, wake-up and two winner changes} bench}
         function_all_channels {{index errors, every channel wins in turn} bench}
+        startup_pd_low {{index errors, supplies ramped from 0 V in 1 and 200 us with pd held low} bench}
         booster_phase_margin {{booster loop phase margin, worse of 240 and 20 nA winners} cell}
         cell_loop_phase_margin {{cell loop phase margin, worse of 240 and 300 nA winners (own row)} bench}
         vdda_budget {{vdda share of the 3 uA (own row)} bench}

@@ -604,6 +604,116 @@ check modes_index_disagrees {
     list [dict get $figures tie_agree] [dict get $figures dark_agree]
 } {$result eq {0 0}}
 
+# START-UP
+# Both runs are written as the testbench writes them. In each, channel 5 is
+# asserted and valid rises on index 5 valid_after us after the ramp ends,
+# vdda draws 2.5 uA, and events (time after the ramp, valid, code) may come
+# first. A dead run asserts every output and never asserts valid.
+proc write_table {path table} {
+    set names [dict keys $table]
+    set channel [open $path w]
+    puts $channel " [join $names { }]"
+    set columns [dict values $table]
+    for {set row 0} {$row < [llength [lindex $columns 0]]} {incr row} {
+        puts $channel " [join [lmap column $columns {lindex $column $row}] { }]"
+    }
+    close $channel
+}
+
+proc startup_table {ramp_us valid_after events {dead 0} {stop_us ""}} {
+    if {$stop_us eq ""} {
+        set stop_us [expr {$ramp_us + 50}]
+    }
+    set times [grid [expr {$stop_us * 1e-6}]]
+    set ready [expr {($ramp_us + $valid_after) * 1e-6}]
+    set shifted {}
+    foreach {at is_valid code} $events {
+        lappend shifted [expr {($ramp_us + $at) * 1e-6}] $is_valid $code
+    }
+    if {!$dead} {
+        lappend shifted $ready 1 5
+    }
+    set table [readout_table $times $shifted]
+    for {set channel 0} {$channel < 16} {incr channel} {
+        if {$dead} {
+            dict set table v(win$channel) [lrepeat [llength $times] $::high]
+        }
+    }
+    if {!$dead} {
+        dict set table v(win5) [step_wave $times [expr {$ramp_us * 1e-6}] 0 $::high]
+    }
+    dict set table i(vdda) [lrepeat [llength $times] -2.5e-6]
+    return $table
+}
+
+proc startup_figures {first second} {
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] startup_test_[pid]]
+    file delete -force $folder
+    file mkdir $folder
+    try {
+        if {$first ne ""} { write_table [file join $folder outputs_first.dat] $first }
+        if {$second ne ""} { write_table [file join $folder outputs_second.dat] $second }
+        return [run_figures [list macro::startup $folder $::vdd]]
+    } finally {
+        file delete -force $folder
+    }
+}
+
+check startup_known {
+    set figures [startup_figures [startup_table 1 20 {}] [startup_table 200 22 {}]]
+    lmap name {index_errors index_errors_1us index_errors_200us outputs_1us outputs_200us t_valid_1us t_valid_200us i_vdda_200us_ua} {
+        dict get $figures $name
+    }
+} {[lrange $result 0 4] eq {0 0 0 1 1} && abs([lindex $result 5] - 20) < 0.11 &&
+   abs([lindex $result 6] - 22) < 0.11 && abs([lindex $result 7] - 2.5) < 1e-6}
+
+check startup_first_dead {
+    set figures [startup_figures [startup_table 1 20 {} 1] [startup_table 200 22 {}]]
+    lmap name {index_errors index_errors_1us index_errors_200us outputs_1us t_valid_1us} {
+        expr {[dict exists $figures $name] ? [dict get $figures $name] : "none"}
+    }
+} {$result eq {1 1 0 16 none}}
+
+check startup_second_dead {
+    set figures [startup_figures [startup_table 1 20 {}] [startup_table 200 22 {} 1]]
+    lmap name {index_errors index_errors_1us index_errors_200us outputs_200us} {dict get $figures $name}
+} {$result eq {1 0 1 16}}
+
+check startup_wrong_index_on_the_way {
+    set figures [startup_figures [startup_table 1 20 {10 1 3  12 0 3}] [startup_table 200 22 {}]]
+    list [dict get $figures index_errors_1us] [dict get $figures index_errors]
+} {$result eq {1 1}}
+
+check startup_wrong_index_in_ramp {
+    set figures [startup_figures [startup_table 1 20 {}] [startup_table 200 22 {-100 1 9  -99 0 9}]]
+    list [dict get $figures index_errors_200us] [dict get $figures index_errors]
+} {$result eq {1 1}}
+
+check startup_valid_late {
+    set figures [startup_figures [startup_table 1 49.8 {}] [startup_table 200 22 {}]]
+    dict get $figures index_errors
+} {$result == 1}
+
+check_error startup_second_short {
+    startup_figures [startup_table 1 20 {}] [startup_table 200 22 {} 0 51]
+}
+
+check_error startup_second_missing {
+    startup_figures [startup_table 1 20 {}] ""
+}
+
+check_error startup_garbled {
+    set table [startup_table 1 20 {}]
+    dict set table v(valid) [lreplace [dict get $table v(valid)] 10 10 nan?]
+    startup_figures $table [startup_table 200 22 {}]
+}
+
+check_error startup_no_valid_column {
+    set table [startup_table 1 20 {}]
+    dict unset table v(valid)
+    startup_figures $table [startup_table 200 22 {}]
+}
+
 rename measure::figure {}
 rename measure::figure_print measure::figure
 

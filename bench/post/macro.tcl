@@ -72,19 +72,24 @@ proc macro::average {table name from to} {
 }
 
 # PHASES
-# Phase boundaries in seconds, each with the phase before it.
-proc macro::spans {bench} {
+# Phase boundaries in seconds, each with the phase before it. After a supply
+# ramp (us) every phase but the first begins that much later.
+proc macro::spans {bench {ramp 0}} {
     set schedule $::phases::schedule($bench)
     set spans {}
     set previous ""
     for {set k 0} {$k < [llength $schedule] - 1} {incr k} {
         set phase [lindex $schedule $k]
         set next [lindex $schedule [expr {$k + 1}]]
+        set start [dict get $phase start]
+        if {$k > 0} {
+            set start [expr {$start + $ramp}]
+        }
         lappend spans [dict create \
             name [dict get $phase name] expect [dict get $phase expect] \
             before [expr {$previous eq "" ? "any" : [dict get $previous expect]}] \
-            start [expr {[dict get $phase start] * 1e-6}] \
-            end [expr {[dict get $next start] * 1e-6}]]
+            start [expr {$start * 1e-6}] \
+            end [expr {([dict get $next start] + $ramp) * 1e-6}]]
         set previous $phase
     }
     return $spans
@@ -125,11 +130,11 @@ proc macro::held {table index vdd} {
 # INDEX ERRORS
 # A judged phase must end with valid asserted on its channel, and valid may
 # never show a channel other than the old or the new winner.
-proc macro::index_errors {table bench vdd} {
+proc macro::index_errors {table bench vdd {ramp 0}} {
     set times [column $table time]
     set errors 0
     set held ""
-    foreach span [spans $bench] {
+    foreach span [spans $bench $ramp] {
         set expect [dict get $span expect]
         set before [dict get $span before]
         lassign [readout_at $table [sample_index $table [judge_time $span]] $vdd] valid code
@@ -453,6 +458,33 @@ proc macro::function {table vdd} {
     }
 }
 
+# START-UP
+# One record for each supply ramp, in the order of the schedule's ramps. Each
+# must reach its last judged phase, and its index errors add up.
+proc macro::startup {folder vdd} {
+    set errors 0
+    foreach ramp $::phases::ramps(startup) run {first second} {
+        set table [measure::read_table [file join $folder outputs_$run.dat]]
+        set spans [spans startup $ramp]
+        set judged [judge_time [lindex $spans end]]
+        if {[lindex [column $table time] end] < $judged} {
+            error "macro: the $run run ends before its judged time, [expr {$judged * 1e6}] us"
+        }
+        set found [index_errors $table startup $vdd $ramp]
+        measure::figure index_errors_${ramp}us $found %d
+        measure::figure outputs_${ramp}us [llength [winners $table $judged $vdd]] %d
+        set rise [measure::cross [column $table time] [column $table v(valid)] [expr {$vdd / 2}] rise 0]
+        if {$rise ne ""} {
+            measure::figure t_valid_${ramp}us [expr {$rise * 1e6 - $ramp}]
+        }
+        set to $judged
+        set from [expr {$to - 5e-6}]
+        measure::figure i_vdda_${ramp}us_ua [expr {-[average $table i(vdda) $from $to] * 1e6}]
+        incr errors $found
+    }
+    measure::figure index_errors $errors %d
+}
+
 # With hysteresis on, a tie and a dark scene must each end with one output
 # and valid on its channel.
 proc macro::modes {table vdd} {
@@ -476,7 +508,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         if {[info procs macro::$bench] eq ""} {
             error "macro: no bench $bench"
         }
-        macro::$bench [measure::read_table [file join $folder outputs.dat]] $vdd
+        if {$bench eq "startup"} {
+            macro::startup $folder $vdd
+        } else {
+            macro::$bench [measure::read_table [file join $folder outputs.dat]] $vdd
+        }
     } message]} {
         puts stderr $message
         exit 1

@@ -10,6 +10,13 @@ XMsw iref pdb nk vssa sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd
 XMm1 nkx nk vssa vssa sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one I_K unit, so nk gives 100 nA per unit
 XMm2 nk vcg nkx vssa sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ cascode on vcg, wide enough to hold nkx near 0.17 V as in every sink below
 
+* START-UP
+* The reference reaches the master only through XMm2, whose gate is vcg, and vcg comes from pstarve,
+* whose sink is cascoded on vcg as well, so the bank can also rest with no current at all. A supply
+* that rises with pd low never sees the wake-up boost. While vcg sits a threshold below nk, this diode
+* passes the reference into vcg and starts the loop. Running, vcg is 80 mV above nk and the diode is off.
+XMst nk nk vcg vssa sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one I_K unit, long for a low off current
+
 * TAIL REFERENCE
 * The binned pfet_01v8_lvt models give narrow devices more current per um (W=1 carries 45 % more
 * than W=10 or W=20), which is why the reference is built from W=4 units. Eight of them in series at 50 nA

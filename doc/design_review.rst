@@ -521,3 +521,22 @@ rows are in the README's results, named by their runs.
        clocks), read back by OpenSTA, with the enable's duty printed beside
        it.
      - logic_current_tt (the flow's tt power row)
+
+Power-up with pd held low
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - Supplies ramped from 0 V with pd low leave the bias bank at zero
+       current, every output asserted and valid low.
+     - serious
+     - A diode from nk to vcg starts the bank.
+     - startup_pd_low, every corner

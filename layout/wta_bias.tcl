@@ -152,7 +152,8 @@ row n {iref 0 nib 1 boost 1 vcg 2 pdb 2 tailx 3 ptail 3 nk 4 stax 5 pstarve 5 nk
     Msc    8    1    stax      vcg       pstarve   {L R}
     Mzg    0.42 0.15 vcg       pd        vssa      {L Gr}
     Mzb    0.42 0.15 vssa      pd        nib       R
-    Mzk    0.42 0.15 nk        pd        vssa      L
+    Mst    1    4    vcg       nk        nk        L
+    Mzk    0.42 0.15 nk        pd        vssa      {L Gr}
     Mzr    0.42 0.15 vssa      pd        iref      R
     Msw    1    0.15 iref      pdb       nk        {Gl R}
     Mpdn   1    0.15 pdb       pd        vssa      {L Gr}

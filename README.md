@@ -46,7 +46,7 @@ Some points in the cell will not be expected from the textbook circuit:
 
 The output stage (`wta_out`) takes the T2 current into an NMOS diode of fifty W=4.2 fingers and compares a one-finger copy (1:50) with a 25 nA current source. `win[i]` is asserted when the cell carries more than about 0.6 of the tail, so two cells sharing the tail equally assert neither, and two outputs can never be asserted together in steady state.
 
-The bias bank (`wta_bias`) derives every line from the 100 nA reference through copies of the receiving devices, and a vcg replica of the common-gate device holds each input pin near 0.13 V. For about 1 us after pd falls a wake-up boost drives every line close to its final value. In the bias testbench (`make sim BENCH=bias`, schematic) the lines settle in 2.1 to 2.9 us at the three corners, where their own references took 9 to more than 24 us.
+The bias bank (`wta_bias`) derives every line from the 100 nA reference through copies of the receiving devices, and a vcg replica of the common-gate device holds each input pin near 0.13 V. For about 1 us after pd falls a wake-up boost drives every line close to its final value. In the bias testbench (`make sim BENCH=bias`, schematic) the lines settle in 2.1 to 2.9 us at the three corners, where their own references took 9 to more than 24 us. A supply that comes up with pd already low never sees the boost, and the bank's loop could then rest with no current, because the reference reaches its master only through a cascode on vcg, and vcg is made from pstarve, whose sink is cascoded on vcg as well. An nfet diode from nk to vcg (W=1 L=4) passes the reference into vcg until the loop runs. Once it runs, vcg sits about 80 mV above nk and the diode is off. In the startup testbench, with both supplies ramped from 0 V in 1 us and in 200 us and pd held low, the macro gives a valid index on the leading channel at every corner (run named under Results).
 
 The readout logic (`rtl/wta_readout.sv`) waits `settle_count` clocks after pd falls, registers each `win` bit on its own, encodes only the registered word, and asserts `valid` when two consecutive registered words are equal and both one-hot. A word caught while one output rises and another falls therefore never reaches `index`.
 
@@ -484,7 +484,7 @@ Two records are too long for CI and are kept in doc/crossings.rst, which `make c
 
 `make repeat` is also too long for CI (about 20 minutes on 4 cores). It runs the function and wakeup testbenches once through `signoff sim` at fs_hot and twice more, side by side, on copies of the same decks, and compares `index`, `valid` and `win[]` sample for sample. On commit 88a24a5 (the readout and co-simulation as released) all three runs of each agreed at every sample: 62022 samples of the function testbench and 16960 of the wakeup testbench, with every saved column identical to the last printed digit.
 
-Testbenches start from power-down and ramp pd low with a 100 ns edge. Every input comes from a detector model (bench/lib/detector.spice): an nfet mirror fed by the stimulus, with a 1 pF row line, so an input has a real output impedance and stops near vssa when the macro lets go of it. The schedules of all macro testbenches are in bench/phases.tcl, and bench/typeout.tcl types out their stimulus and the shared frame from it. The cell-loop testbench wires the real blocks as wta16 does, with the loop broken between csn and csg. The booster testbench takes one cell with the real bias and output stage and breaks it between gb and g, with csn held by a large testbench capacitor during the ac runs. Both find the loop gain by Middlebrook's double injection, and both fail when the ac operating point lies more than 10 mV from the state that a transient from power-down reaches on d or csn, because the network also has a DC solution with no winner.
+Testbenches start from power-down and ramp pd low with a 100 ns edge, except the startup testbench. It raises vdda and vccd together from 0 V with pd held low and rst_n tied to vccd, once in 1 us and again in 200 us, and takes the reference from a kit pfet mirror on vdda so that iref can never rise above vdda (bench/lib/frame_ramped.spice). Every input comes from a detector model (bench/lib/detector.spice): an nfet mirror fed by the stimulus, with a 1 pF row line, so an input has a real output impedance and stops near vssa when the macro lets go of it. The schedules of all macro testbenches are in bench/phases.tcl, and bench/typeout.tcl types out their stimulus and the shared frame from it. The cell-loop testbench wires the real blocks as wta16 does, with the loop broken between csn and csg. The booster testbench takes one cell with the real bias and output stage and breaks it between gb and g, with csn held by a large testbench capacitor during the ac runs. Both find the loop gain by Middlebrook's double injection, and both fail when the ac operating point lies more than 10 mV from the state that a transient from power-down reaches on d or csn, because the network also has a DC solution with no winner.
 
 ## Open items
 

@@ -46,6 +46,8 @@ In normal operation the inputs are drawn out of `in[i]` by the sensor's detector
 
 With `pd` asserted, every bias line is clamped, the array's drains are pulled to vdda, every output stage is opened, and `win[]` is forced low. A pfet_01v8 header (W=4 L=0.35) disconnects the logic's rail from vccd and an nfet holds that rail at vssd. nfet clamps hold `index` and `valid` low. After `pd` falls, the rail returns within about 0.2 us, and the logic's reset is released only once a detector on the rail has seen it settle (0.21 to 0.33 us after `pd` falls, the logic supply's own row on its extracted layout, run named under Results).
 
+The macro may also be powered up with `pd` held low. The bias bank then starts by itself, because a diode from nk to vcg passes the reference into vcg until the bank's loop runs, and the logic's reset is held until its rail has settled. With vdda and vccd ramped together from 0 V and the reference mirrored from vdda, `valid` rose on the leading channel 20.5 us after a 1 us ramp ended, at every corner. With a 200 us ramp it rose before the ramp ended (startup testbench, seven extracted leaves, run named under Results).
+
 ## Timing
 
 Only a change detector (two flip-flops) and the kit's clock gate run on `clk`. Every other register of the readout sees a gated clock, which runs after `pd` falls until the first word has been agreed or dropped, and afterwards only while a new word is pending. Between winner changes the gated clock stops.
@@ -366,7 +368,7 @@ Every analog leaf is drawn from the kit's device generators by a Magic script of
 | wta_array | 58.56 x 102.86 um | 6024 um2 | 224 devices, 40 ports | T1 common centroid, two fingers a channel, four dummies (`make check-matching`) |
 | wta_rowamp, one channel | 3.25 x 29.81 um at a 2.5 um pitch | 97 um2 | 6 devices, 5 ports | CG in five W=1 fingers on the channel pitch |
 | wta_out, one channel | 6.35 x 213.82 um at a 5.6 um pitch | 1358 um2 | 111 devices, 12 ports | copy at the centroid of fifty diode fingers (`make check-matching`); the replica's copy of the legs stacked above the legs |
-| wta_bias | 96.01 x 96.43 um | 9258 um2 | 163 devices, 11 ports | common-centroid rows for the nk mirror and the tail and cascode references |
+| wta_bias | 96.01 x 96.43 um | 9258 um2 | 164 devices, 11 ports | common-centroid rows for the nk mirror and the tail and cascode references |
 | wta_logic_supply | 35.01 x 73.01 um | 2556 um2 | 22 devices, 11 ports | none needed |
 | wta_imax | 163.98 x 20.95 um | 3476 um2 | 33 devices, 10 ports | diode and copy interleaved in one ten-finger device with dummies at its ends; the fifth diode and copy fingers beside it |
 | wta_mode | 70.80 x 15.73 um | 1131 um2 | 30 devices, 11 ports | none needed |

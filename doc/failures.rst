@@ -230,6 +230,16 @@ Shorter T1 fingers
    W=2 L=12 device and its V_SG within 10 mV. Between these widths the
    current per um moves only about 10 mV of V_SG.
 
+Small lead among 20 nA inputs at fs_hot
+   With every input near 20 nA and one of them 10 % ahead, the macro asserts
+   no output at fs_hot. This case is not run by a testbench of ours and is
+   kept as a failing case. At that level T1's V_SG is small, so the losers' d
+   have little room above csn, and their fifteen T2 keep a large share of the
+   tail at 70 C. The winner's share then stays under the output stage's
+   threshold. No fix was made. Decisions are specified for the 200 nA class,
+   and the pin tables and the table of outputs outside the normal case say
+   so.
+
 Layout
 ------
 

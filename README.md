@@ -1,6 +1,6 @@
 # fleet-winner
 
-fleet-winner is a 16-input current-mode winner-take-all hard macro for an always-on vision sensor, built in SKY130. Sixteen region-activity currents from the pixel array's motion detectors (0 to 300 nA, drawn out of the input pins) come in. The macro finds the largest and reports it as a one-hot word `win[15:0]`, a registered 4-bit `index` and a `valid` flag, so the main readout wakes only the most active window. It runs from 1.62 to 1.98 V and 0 to 70 C on about 2.5 uA on both supplies together, has a power-down pin, and gives a valid index about 20 us after it is enabled.
+fleet-winner is a 16-input current-mode winner-take-all hard macro for an always-on vision sensor, built in SKY130. Sixteen region-activity currents from the pixel array's motion detectors (0 to 300 nA, drawn out of the input pins) come in. The macro finds the largest and reports it as a one-hot word `win[15:0]`, a registered 4-bit `index` and a `valid` flag, so the main readout wakes only the most active window. Decisions are specified for the 200 nA class. At fs_hot, with every input near 20 nA and one of them 10 % ahead, no output is asserted. It runs from 1.62 to 1.98 V and 0 to 70 C on about 2.5 uA on both supplies together, has a power-down pin, and gives a valid index about 20 us after it is enabled.
 
 ## Getting started
 
@@ -75,7 +75,7 @@ Each output stage carries three legs that copy its own diode current, a unit bei
 
 The legs' gate follows the diode through a kit poly resistor (about 1.4 MOhm) into a MOS capacitor, a pole near 60 kHz. A leg that followed the diode directly would put a negative capacitance on d through the tail and cost the cell loop about 8 degrees. The switch into the filter is open at code 0 and in power-down, so code 0 leaves the filter's charge off od.
 
-With hysteresis on, a tie and a dark scene still end with exactly one output asserted and `valid` on its index: the first cell to lead takes the legs' current and holds. This differs from code 0, where two tied cells share the tail and neither output is asserted (see Inputs outside the normal case). The code may be changed while the macro runs. A change never asserts a wrong index with `valid`; with a challenger inside the new band the old winner holds, and outside it the challenger takes over as it would at that code.
+With hysteresis on, a tie and a dark scene still end with exactly one output asserted and `valid` on its index: the first cell to lead takes the legs' current and holds. At wake-up the first output to rise takes the legs in the same way, even when another input leads it by nearly the band, so at code 3 a channel 10 % below the largest input can be asserted first and hold. Where the largest input must win, wake the macro at code 0 and set the code after the first valid index. The winner is then the largest input, and the legs hold it. This differs from code 0, where two tied cells share the tail and neither output is asserted (see Inputs outside the normal case). The code may be changed while the macro runs. A change never asserts a wrong index with `valid`; with a challenger inside the new band the old winner holds, and outside it the challenger takes over as it would at that code.
 
 ### Cascade output
 
@@ -401,8 +401,8 @@ Margins to watch, from this run unless another is named:
 |---|---|---|---|
 | vdda, vssa | supply | 1.62 to 1.98 V | analog supply |
 | vccd, vssd | supply | equal to vdda | readout logic, switched off inside the macro in power-down |
-| in[15:0] | analog | 0.10 to 0.25 V (bias testbench) | region current, 0 to 300 nA, drawn out of the pin |
-| iref | analog | 0.57 to 0.60 V (bias testbench) | 100 nA reference, flowing into the pin |
+| in[15:0] | analog | 0.10 to 0.25 V (bias testbench) | region current, 0 to 300 nA, drawn out of the pin. Decisions are specified for the 200 nA class, and at fs_hot a 10 % lead at 20 nA asserts no output |
+| iref | analog | 0.57 to 0.60 V (bias testbench) | 100 nA reference, flowing into the pin. The pin is tied to vssa in power-down, so the reference must be switched off while pd is high. The power-down figures exclude it |
 | pd | in | CMOS | power-down, active high |
 | clk | in | CMOS | readout clock, 1 MHz nominal |
 | rst_n | in | CMOS | asynchronous reset of the logic, active low |
@@ -429,7 +429,7 @@ With a count of 16 the analog network has settled well before the first sample. 
 
 ## Inputs outside the normal case
 
-These come from the `function` testbench at tt (seven extracted leaves) of the CI run named under Results, and the two rows at code 3 from the modes testbench of the recorded modes run.
+These come from the `function` testbench at tt (seven extracted leaves) of the CI run named under Results, and the two rows at code 3 from the modes testbench of the recorded modes run. No testbench of ours runs the row at 20 nA, which is written as a failing case.
 
 | Case | win[15:0] | valid | index |
 |---|---|---|---|
@@ -439,6 +439,9 @@ These come from the `function` testbench at tt (seven extracted leaves) of the C
 | power-down | all low | deasserted | 0 |
 | two leaders tied at 240 nA, hysteresis code 3 (modes testbench, every corner) | one of them asserted | asserted | that channel |
 | dark scene, hysteresis code 3 (modes testbench, every corner) | one asserted | asserted | that channel |
+| every input near 20 nA, one of them 10 % ahead, at fs_hot | none asserted | deasserted | keeps the last valid value |
+
+Near 20 nA at fs_hot T1's V_SG is small, so the losers' d have little room above csn. Their fifteen T2 then keep a large share of the tail at 70 C, and the winner's share stays under the output stage's threshold. The testbenches decide a lone 20 nA winner over a dark scene at every corner (cascade testbench of the recorded modes run), but not a small lead among inputs of that level.
 
 In silicon, mismatch breaks a tie, and the cell with the larger input plus offset wins. In a dark scene the cells carry only I_B, so the same holds there. Software should treat a valid index after a dark scene as "no activity" by its own threshold.
 
@@ -495,7 +498,7 @@ signoff/pending lists every row not met yet and every part of the specification 
 - CI does not run the hysteresis sweep, the modes, cascade and two-macro testbenches or the cell loop with casc_en high, nor the planted faults hyst_swap and replica_ib (replica_ib also fails wta_imax's own row in CI). They are in the recorded modes configuration, whose run is named under Results, because with them CI passed 30 minutes (see doc/failures.rst, CI time with the modes). CI still runs the cell-loop and booster-loop rows at hysteresis code 3, and casc_en low in every testbench.
 - The planted fault that moves a figure of the model, tail_ratio (the bias bank's tail mirror at 0.7 of its ratio), fails the bias bank's own tail_current row in CI. That it moves the model's fitted tail out of the model_tail_current row was shown when it was planted in wta16.toml, in the CI run of commit c291d8c; it has not been run on the macro since.
 - The crossings and the mismatch-corners records (doc/crossings.rst) have not been run again on the repaired array, nor on the extractions, nor with the modes.
-- The model sweeps record (doc/model_sweeps.rst, `make model-sweeps` on commit df25893, every leaf extracted) lists sixteen failed points. Five are the model's at fs_hot near its resolution limit: no decision for a 1 % lead at 200 nA and for a 20 nA level at 10 and 20 % leads, and no asserted output with a 0.5 or 1 % lead. Eleven are points of the new takeover sweep (one at tt, three at sf_cold and seven at fs_hot): in nine the model's DC sweep did not start with the old winner alone, and in two ngspice stopped; these were not looked into.
+- The model sweeps record (doc/model_sweeps.rst, `make model-sweeps` on commit df25893, every leaf extracted) lists sixteen failed points. Five are the model's at fs_hot near its resolution limit: no decision for a 1 % lead at 200 nA and for a 20 nA level at 10 and 20 % leads, and no asserted output with a 0.5 or 1 % lead. The transistors give no decision at a 10 % lead at 20 nA there either (see Inputs outside the normal case). Eleven are points of the new takeover sweep (one at tt, three at sf_cold and seven at fs_hot): in nine the model's DC sweep did not start with the old winner alone, and in two ngspice stopped; these were not looked into.
 - The model's cascade output was checked only in a scratch deck at tt (a 100 nA winner over 80 nA, casc_en high), where imax read 93 nA at codes 0 and 3 alike; no row judges the model's copy, and the 7 % was not looked into.
 - With casc_en high the vdda current is 2.693 uA at tt (supply testbench with `--at casc=1`, seven extracted leaves, `signoff sim` on commit b632faa), above the vdda share of 2.6 uA that the own row judges with casc_en low. The macro's total on both supplies, 2.84 uA with the readout's 0.149 uA, stays inside the 3 uA of the active-current row.
 - The mode decoder and wta_imax are drawn and signed off alone, but the floorplan only marks a site for wta_imax and does not place the decoder; their wires carry estimated loads in wta16.

@@ -1,6 +1,6 @@
 # fleet-winner datasheet
 
-fleet-winner is a 16-input current-mode winner-take-all macro in SKY130 for an always-on vision sensor. It takes sixteen region-activity currents (0 to 300 nA, 200 nA class), finds the largest, and reports it as a one-hot word `win[15:0]`, a registered 4-bit `index` and a `valid` flag. The main readout can then wake only the most active window. It runs from 1.62 to 1.98 V and 0 to 70 C on about 2.3 uA of analog current, and draws under 1 nA in power-down.
+fleet-winner is a 16-input current-mode winner-take-all macro in SKY130 for an always-on vision sensor. It takes sixteen region-activity currents (0 to 300 nA, 200 nA class), finds the largest, and reports it as a one-hot word `win[15:0]`, a registered 4-bit `index` and a `valid` flag. The main readout can then wake only the most active window. Decisions are specified for the 200 nA class. At fs_hot, with every input near 20 nA and one of them 10 % ahead, no output is asserted. It runs from 1.62 to 1.98 V and 0 to 70 C on about 2.3 uA of analog current, and draws under 1 nA in power-down.
 
 ## Block diagram
 
@@ -27,8 +27,8 @@ The core is Lazzaro's network of PMOS cells on a shared common-source node (thes
 |---|---|---|---|
 | vdda, vssa | supply | 1.62 to 1.98 V | analog supply |
 | vccd, vssd | supply | equal to vdda | readout logic, switched off inside the macro in power-down |
-| in[15:0] | analog | 0.10 to 0.25 V | region current, 0 to 300 nA, drawn out of the pin |
-| iref | analog | 0.57 to 0.60 V | 100 nA reference, flowing into the pin |
+| in[15:0] | analog | 0.10 to 0.25 V | region current, 0 to 300 nA, drawn out of the pin. Decisions are specified for the 200 nA class, and at fs_hot a 10 % lead at 20 nA asserts no output |
+| iref | analog | 0.57 to 0.60 V | 100 nA reference, flowing into the pin. The pin is tied to vssa in power-down, so the reference must be switched off while pd is high. The power-down figures exclude it |
 | pd | in | CMOS | power-down, active high |
 | clk | in | CMOS | readout clock, 1 MHz nominal |
 | rst_n | in | CMOS | asynchronous reset of the logic, active low |
@@ -107,7 +107,7 @@ The lead at the pins at which a challenger swept slowly past a 200 nA winner tak
 
 A 300 nA winner at code 3 keeps its CG in saturation at every corner: V_DS is 24.2, 2.8 and 41.6 U_T at tt, sf_cold and fs_hot against a bound of 2.3 (same run).
 
-With hysteresis on, a tie and a dark scene end with exactly one output asserted and `valid` on its index, because the first cell to lead takes the legs' current and holds. The code may be changed while the macro runs, and a change never asserts a wrong index with `valid`.
+With hysteresis on, a tie and a dark scene end with exactly one output asserted and `valid` on its index, because the first cell to lead takes the legs' current and holds. At wake-up the first output to rise takes the legs in the same way, even when another input leads it by nearly the band, so at code 3 a channel 10 % below the largest input can be asserted first and hold. Where the largest input must win, wake the macro at code 0 and set the code after the first valid index. The winner is then the largest input, and the legs hold it. The code may be changed while the macro runs, and a change never asserts a wrong index with `valid`.
 
 ### Cascade output
 
@@ -333,7 +333,7 @@ The decision transient is drawn by doc/plots/plots.tcl from the same run.
 | vccd | logic leakage | | 0.11 nA | 1431 nA | flow power report, routed logic |
 | vdda plus vccd | power-down, header off | 0.421 nA | 0.342 nA (sf_cold) | 0.672 nA (fs_hot) | powerdown testbench, seven extracted leaves |
 
-All figures but the casc_en-high row are from the run named under Results. The tt figure on vccd uses the standard cells' tt Liberty and a switching activity read back from a timed gate-level run of the routed netlist, in which the gate's enable was high for 0.003 of the clocks. The flow's slow and fast figures come from its own corners (ss at -40 C and 1.60 V, ff at 100 C and 1.95 V, which lie outside the macro's range on the safe side) with static activities (one winner change in 1000 clocks), which OpenSTA treats as independent nets, so it keeps the gate's enable on most of the time and these figures overstate the logic's current. In operation at tt the macro draws 2.46 uA on both supplies together (2.308 uA analog plus 0.149 uA logic), against the specification's 3 uA. In power-down the total stays under 1 nA, because the header removes the logic's leakage.
+All figures but the casc_en-high row are from the run named under Results. The tt figure on vccd uses the standard cells' tt Liberty and a switching activity read back from a timed gate-level run of the routed netlist, in which the gate's enable was high for 0.003 of the clocks. The flow's slow and fast figures come from its own corners (ss at -40 C and 1.60 V, ff at 100 C and 1.95 V, which lie outside the macro's range on the safe side) with static activities (one winner change in 1000 clocks), which OpenSTA treats as independent nets, so it keeps the gate's enable on most of the time and these figures overstate the logic's current. In operation at tt the macro draws 2.46 uA on both supplies together (2.308 uA analog plus 0.149 uA logic), against the specification's 3 uA. In power-down the total stays under 1 nA, because the header removes the logic's leakage. These figures exclude the reference. In power-down the macro ties iref to vssa, so a reference left on keeps flowing into the pin, and it must be switched off while `pd` is high.
 
 ## Margins
 
@@ -356,8 +356,9 @@ From the CI run of commit b632faa named under Results, seven extracted leaves in
 | two leaders tied at 240 nA, hysteresis code 3 | one of them asserted | asserted | that channel |
 | dark scene, hysteresis code 3 | one asserted | asserted | that channel |
 | power-down | all low | low | 0 |
+| every input near 20 nA, one of them 10 % ahead, at fs_hot | none asserted | deasserted | keeps the last valid value |
 
-These come from the function testbench at tt of the run named under Results, and the two rows at code 3 from the modes testbench of the recorded modes run at every corner. In silicon, mismatch breaks a tie. The supply range is 1.62 to 1.98 V with vccd equal to vdda, the temperature range 0 to 70 C, and the input range 0 to 300 nA.
+These come from the function testbench at tt of the run named under Results, and the two rows at code 3 from the modes testbench of the recorded modes run at every corner. No testbench of ours runs the row at 20 nA, which is written as a failing case. Near 20 nA at fs_hot T1's V_SG is small, so the losers' d have little room above csn. Their fifteen T2 then keep a large share of the tail at 70 C, and the winner's share stays under the output stage's threshold. A lone 20 nA winner over a dark scene is decided at every corner (cascade testbench of the recorded modes run). In silicon, mismatch breaks a tie. The supply range is 1.62 to 1.98 V with vccd equal to vdda, the temperature range 0 to 70 C, and the input range 0 to 300 nA.
 
 ## Layout
 
@@ -400,7 +401,7 @@ The table below comes from the model testbench of the CI run named under Results
 
 The long sweeps below come from `make model-sweeps` on commit df25893 (model sweeps record), with every leaf extracted: the model fitted at each corner by the model testbench, the transistor spot checks from the same runs, the winner's share from the extracted array alone (wta_array's configuration) and the takeover leads from the hysteresis testbench. They run on the model alone, and each curve carries the transistor points of the same run as open markers. At tt the decision at 200 nA takes 38.8 us at a 1 % lead and 4.9 us at a 20 % lead. At sf_cold it falls steadily as the lead grows (36.8, 33.6, 17.9, 10.4 and 6.3 us at 1, 2, 5, 10 and 20 %). At a 10 % lead the decision takes 41.3 us at 20 nA and 5.8 us at 300 nA at tt.
 
-The model was least accurate at fs_hot with a small drive, where it decided 12 to 13 % faster than the transistors. There it decides neither a 1 % lead at 200 nA nor a 20 nA level at a 10 or 20 % lead, and with a 0.5 or 1 % lead it shares the tail (0.35 and 0.61 to the winner) without asserting an output. Its share at a 2 % lead was 0.795 against 0.809 for the extracted array alone. The model is therefore optimistic near fs_hot's resolution limit.
+The model was least accurate at fs_hot with a small drive, where it decided 12 to 13 % faster than the transistors. There it decides neither a 1 % lead at 200 nA nor a 20 nA level at a 10 or 20 % lead, and with a 0.5 or 1 % lead it shares the tail (0.35 and 0.61 to the winner) without asserting an output. Its share at a 2 % lead was 0.795 against 0.809 for the extracted array alone. The model is therefore optimistic near fs_hot's resolution limit. The transistors give no decision at a 10 % lead at 20 nA there either (see Operating limits and outputs outside the normal case), so that miss is the macro's and not the model's alone.
 
 The model's takeover lead, swept at DC for each hysteresis code from 50 to 300 nA, is 4.4 to 4.5, 8.9 to 9.0 and 17.9 to 18.0 nA at codes 1, 2 and 3 at tt, within 0.1 nA of the hysteresis testbench at 200 nA; at fs_hot it is 4.0, 8.1 and 16.5 nA at 200 nA, within 0.4 nA of the transistors. Eleven of the 48 takeover points gave no figure (one at tt, three at sf_cold and seven at fs_hot): in nine the model's sweep did not start with the old winner alone, and in two ngspice stopped. The record lists all sixteen failed points.
 

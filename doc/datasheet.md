@@ -75,9 +75,9 @@ A winner change therefore reaches `index` and `valid` at the fifth edge after th
 
 | Scene at wake-up | tt | sf_cold | fs_hot | least settle_count |
 |---|---|---|---|---|
-| one input at 300 nA, the rest at 200 nA | 1.57 us | 1.63 us | 1.59 us | 0 |
-| 2 % lead at 200 nA, edge channel | 18.3 us | 25.4 us | 29.5 us | 28 |
-| 2 % lead at 200 nA, middle channel | 17.3 us | 24.4 us | 29.1 us | 28 |
+| one input at 300 nA, the rest at 200 nA | 1.59 us | 1.64 us | 1.59 us | 0 |
+| 2 % lead at 200 nA, edge channel | 18.4 us | 25.4 us | 29.5 us | 28 |
+| 2 % lead at 200 nA, middle channel | 17.2 us | 24.5 us | 29.0 us | 28 |
 
 In every one of these wake-ups no output other than the winner's was asserted while the network settled (every saved sample of the testbenches' outputs, checked by a short script on this run's output files, which is not in the repository), so `valid` stays low until the correct word has been sampled twice. A small settle count therefore never gives a wrong index in these scenes. It only gives a later `valid`. We use a count of 16, with which the whole macro gave a valid index 20.45 us after `pd` fell at every corner.
 
@@ -96,7 +96,7 @@ Each output stage sinks copies of its own diode current at its channel's input p
 | 2 | 2 | 10 nA |
 | 3 | 4 | 20 nA |
 
-The lead at the pins at which a challenger swept slowly past a 200 nA winner takes over, and the lead at which the old winner takes back (hysteresis testbench, seven extracted leaves, `make modes` on commit b632faa):
+The lead at the pins at which a challenger swept slowly past a 200 nA winner takes over, and the lead at which the old winner takes back (hysteresis testbench, seven extracted leaves, `make modes` on commit 41b7814):
 
 | hyst[1:0] | Takeover tt / sf_cold / fs_hot | Takeback tt / sf_cold / fs_hot | Row |
 |---|---|---|---|
@@ -113,15 +113,15 @@ With hysteresis on, a tie and a dark scene end with exactly one output asserted 
 
 With `casc_en` high, `imax` sinks a copy of the winner's input current. A replica T1 in the array's common centroid carries what the winner's T1 carries, and `wta_imax` subtracts a matched I_B unit and a copy of the winner's own hysteresis legs (every output stage puts a second copy of its legs on the net hrep while its `win` is high). An amplifier holds the diode's drain at `imax`, so diode and copy see the same drain voltage between 0.10 and 0.25 V. With `casc_en` low `imax` draws under 1 nA and vdda is unchanged.
 
-imax against the winner's input, imax held at 0.10 and 0.25 V, worst of the five levels from 20 to 300 nA (cascade testbench, `make modes` on commit b632faa, seven extracted leaves). Every point lies within the 2 % row; the 0.10 V points sit about 0.7 % below the 0.25 V points because the fifth diode finger's drain sits at a pin's level.
+imax against the winner's input, imax held at 0.10 and 0.25 V, worst of the five levels from 20 to 300 nA (cascade testbench, `make modes` on commit 41b7814, seven extracted leaves). Every point lies within the 2 % row; the 0.10 V points sit about 0.7 % below the 0.25 V points because the fifth diode finger's drain sits at a pin's level.
 
 | Corner | Code 0, 0.10 V | Code 0, 0.25 V | Code 3, 0.10 V | Code 3, 0.25 V |
 |---|---|---|---|---|
-| tt | -0.92 % | +0.24 % | -1.01 % | -0.22 % |
+| tt | -0.91 % | +0.24 % | -1.01 % | -0.22 % |
 | sf_cold | -0.82 % | +0.34 % | -0.91 % | +0.22 % |
-| fs_hot | -1.04 % | -0.31 % | -1.16 % | -0.39 % |
+| fs_hot | -1.08 % | -0.31 % | -1.16 % | -0.39 % |
 
-With casc_en high, the 2 % resolution cases still give exactly one correct winner at every corner, the decision steps take 7.33, 9.53 and 5.13 us at tt, sf_cold and fs_hot, and the cell loop keeps 55.18, 73.84 and 53.38 degrees (same run).
+With casc_en high, the 2 % resolution cases still give exactly one correct winner at every corner, the decision steps take 7.33, 9.53 and 5.13 us at tt, sf_cold and fs_hot, and the cell loop keeps 55.16, 73.82 and 53.36 degrees (same run).
 
 ### Chaining
 
@@ -133,14 +133,14 @@ With casc_en high, the 2 % resolution cases still give exactly one correct winne
 | sf_cold | -0.28 % at worst | all four correct |
 | fs_hot | -0.35 % at worst | all four correct |
 
-Two-macro testbench, seven extracted leaves in each macro, `make modes` on commit b632faa.
+Two-macro testbench, seven extracted leaves in each macro, `make modes` on commit 41b7814.
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit b632faa, which ended SIGNOFF PASS on all eight configurations in 22.1 minutes, and the rows of the recorded modes configuration from `make modes` on the same commit, which ended SIGNOFF PASS. Corners: tt (1.80 V, 27 C), sf_cold (sf, 1.62 V, 0 C, high passives) and fs_hot (fs, 1.98 V, 70 C, low passives). In every macro testbench the array, bias bank, row amplifiers, output stages, logic supply, mode decoder and wta_imax are extractions of their drawn layouts, with the floorplan's wire loads between them; each leaf's own row is simulated on its extraction alone. A row judged at one corner shows the other corners' figures as "not judged".
+The figures come from `.ci/run` on a clean clone of commit 41b7814, which ended SIGNOFF PASS on all eight configurations in 22.3 minutes, and the rows of the recorded modes configuration from `make modes` on the same commit, which ended SIGNOFF PASS. Corners: tt (1.80 V, 27 C), sf_cold (sf, 1.62 V, 0 C, high passives) and fs_hot (fs, 1.98 V, 70 C, low passives). In every macro testbench the array, bias bank, row amplifiers, output stages, logic supply, mode decoder and wta_imax are extractions of their drawn layouts, with the floorplan's wire loads between them; each leaf's own row is simulated on its extraction alone. A row judged at one corner shows the other corners' figures as "not judged".
 
 <!-- results: generated by doc/results.tcl, do not edit -->
-Generated by doc/results.tcl from the CI run of commit b632faa on a clean clone.
+Generated by doc/results.tcl from the CI run of commit 41b7814 on a clean clone.
 
 Macro (signoff/wta16.toml, verdict PASS):
 
@@ -149,33 +149,34 @@ Macro (signoff/wta16.toml, verdict PASS):
 | resolution, 2 % lead at 200 nA (1 = exactly one correct winner) | at least 1 | seven extracted leaves | 1 | 1 | 1 | met |
 | decision time, 220 nA winner, a loser steps to 240 nA (slower of channels 10 and 2) | at most 10 us | seven extracted leaves | 7.365 us | 9.578 us | 5.134 us | met |
 | mismatch, 10 % lead, untrimmed (correct winners of the samples) | at least 0.95 | seven extracted leaves | 40 of 40 |  |  | met |
-| active supply current on vdda, inputs excluded | at most 3 uA | seven extracted leaves | 2.308 uA | 2.276 uA (not judged) | 2.377 uA (not judged) | met |
-| power-down current, vdda plus the logic header's off current on vccd | at most 50 nA | seven extracted leaves | 0.4209 nA | 0.3415 nA | 0.672 nA | met |
+| active supply current on vdda, inputs excluded | at most 3 uA | seven extracted leaves | 2.308 uA | 2.276 uA (not judged) | 2.378 uA (not judged) | met |
+| power-down current, vdda plus the logic header's off current on vccd | at most 50 nA | seven extracted leaves | 0.421 nA | 0.3415 nA | 0.672 nA | met |
 | wake-up, pd low to valid index (1 MHz, count 16) | at most 50 us | seven extracted leaves | 20.45 us | 20.45 us | 20.45 us | met |
-| booster loop phase margin, worse of 240 and 20 nA winners | at least 50 deg | schematic cell, drawn loads | 56.04 deg | 58.41 deg | 85.34 deg | met |
+| booster loop phase margin, worse of 240 and 20 nA winners | at least 50 deg | schematic cell, drawn loads | 56.04 deg | 58.4 deg | 85.34 deg | met |
 | stretch: resolution, 0.5 % lead | at least 1 | seven extracted leaves | 1 | 0 (not judged) | 0 (not judged) | stretch, met |
 | stretch: decision time | at most 3 us | seven extracted leaves | 7.365 us | 9.578 us | 5.134 us | stretch, missed |
 | index errors, every channel wins in turn | at most 0 | seven extracted leaves | 0 |  |  | met |
 | index errors, wake-up and two winner changes | at most 0 | seven extracted leaves | 0 | 0 | 0 | met |
-| model against transistors, worst decision-time error of four stimuli | at most 25 % | model and seven extracted leaves | 1.174 % | 1.668 % | 12.72 % | met |
+| index errors, supplies ramped from 0 V in 1 and 200 us with pd held low | at most 0 | seven extracted leaves | 0 | 0 | 0 | met |
+| model against transistors, worst decision-time error of four stimuli | at most 25 % | model and seven extracted leaves | 1.212 % | 1.669 % | 12.57 % | met |
 | readout testbench failures | at most 0 | RTL in Icarus | 0 |  |  | met |
 | unknown outputs after reset | at most 0 | RTL in Icarus | 0 |  |  | met |
 | setup slack, worse of slow and fast, 5 % derate | at least 0 ns | routed logic | 16.95 ns |  |  | met |
 | hold slack, worse of slow and fast, 5 % derate | at least 0 ns | routed logic | 0.1334 ns |  |  | met |
 | routing violations | at most 0 | routed logic | 0 |  |  | met |
-| cell loop phase margin, worse of 240 and 300 nA winners (own row) | at least 45 deg | seven extracted leaves | 54.92 deg | 73.21 deg | 53.39 deg | met |
-| vdda share of the 3 uA (own row) | at most 2.6 uA | seven extracted leaves | 2.308 uA | 2.276 uA (not judged) | 2.377 uA (not judged) | met |
-| current into imax with casc_en low, imax at 0.10 V (own row) | at most 1 nA | seven extracted leaves | 0.002355 nA | 0.001102 nA | 0.009854 nA | met |
-| vdda current with casc_en low, less the macro's before the cascade output (own row) | -10 to 10 nA | seven extracted leaves | 1.436 nA | -30.99 nA (not judged) | 70.09 nA (not judged) | met |
-| cell loop phase margin at hysteresis code 3 (own row) | at least 45 deg | seven extracted leaves | 53.77 deg | 72.94 deg | 52.46 deg | met |
-| booster loop phase margin at hysteresis code 3 (own row) | at least 50 deg | schematic cell, drawn loads | 64.03 deg | 66.19 deg | 85.42 deg | met |
+| cell loop phase margin, worse of 240 and 300 nA winners (own row) | at least 45 deg | seven extracted leaves | 54.9 deg | 73.19 deg | 53.37 deg | met |
+| vdda share of the 3 uA (own row) | at most 2.6 uA | seven extracted leaves | 2.308 uA | 2.276 uA (not judged) | 2.378 uA (not judged) | met |
+| current into imax with casc_en low, imax at 0.10 V (own row) | at most 1 nA | seven extracted leaves | 0.002069 nA | 0.001132 nA | 0.01008 nA | met |
+| vdda current with casc_en low, less the macro's before the cascade output (own row) | -10 to 10 nA | seven extracted leaves | 0.6228 nA | -30.85 nA (not judged) | 70.71 nA (not judged) | met |
+| cell loop phase margin at hysteresis code 3 (own row) | at least 45 deg | seven extracted leaves | 53.76 deg | 72.93 deg | 52.44 deg | met |
+| booster loop phase margin at hysteresis code 3 (own row) | at least 50 deg | schematic cell, drawn loads | 64.03 deg | 66.19 deg | 85.41 deg | met |
 | vccd share of the 3 uA, readout at 1 MHz (own row) | at most 0.4 uA | routed logic | 0.1489 uA |  |  | met |
-| tail current fitted into the model (own row) | 1.55 to 2.45 uA | seven extracted leaves | 1.78 uA | 1.763 uA | 1.819 uA | met |
+| tail current fitted into the model (own row) | 1.55 to 2.45 uA | seven extracted leaves | 1.782 uA | 1.764 uA | 1.82 uA | met |
 
 | Check | Item | Status | signoff's words |
 |---|---|---|---|
-| faults | logic_previous | pass | caught by spec:logic_bench: 2 (at most 0) at tt |
 | faults | logic_valid | pass | caught by spec:logic_bench: 2 (at most 0) at tt |
+| faults | logic_previous | pass | caught by spec:logic_bench: 2 (at most 0) at tt |
 | faults | bias_pd_low | pass | caught by spec:powerdown_current: 5511 nA (at most 50) at fs_hot; 3 values from 5372 to 5511, 3 outside |
 
 wta_array alone (signoff/wta_array.toml, verdict PASS):
@@ -190,21 +191,21 @@ wta_array alone (signoff/wta_array.toml, verdict PASS):
 | lvs | wta_array | pass | 235 devices and 43 ports match |
 | pex | wta_array | pass | 1310 fF and 0 resistors of wiring in build/signoff/wta_array/netlists/wta_array.spice |
 | faults | layout_finger | pass | caught by lvs:wta_array: X3/XM1a is pfet_01v8_lvt W=1.6 L=10 in the schematic and W=0.8 L=10 in the layout; X4/XM1a is pfet_01v8_lvt W=1.6 L=10 in the schematic and W=2.4 L=10 in the layout |
-| faults | layout_mirror | pass | the command exited with 2 and printed 'matching: FAIL: channel centroids differ' |
 | faults | layout_dummy | pass | the command exited with 2 and printed 'matching: FAIL: 3 T1 dummies, expected 4' |
+| faults | layout_mirror | pass | the command exited with 2 and printed 'matching: FAIL: channel centroids differ' |
 
 wta_bias alone (signoff/wta_bias.toml, verdict PASS):
 
 | Row | Limit | Netlist | tt | sf_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|
-| tail-line current into a copy of the array's tail (own row) | 1.8 to 2.2 uA | extracted leaf | 1.9125 uA | 1.88513 uA | 1.94937 uA | met |
+| tail-line current into a copy of the array's tail (own row) | 1.8 to 2.2 uA | extracted leaf | 1.91249 uA | 1.88511 uA | 1.94936 uA | met |
 
 | Check | Item | Status | signoff's words |
 |---|---|---|---|
 | drc | wta_bias | pass | no violation |
-| lvs | wta_bias | pass | 163 devices and 11 ports match |
-| pex | wta_bias | pass | 1148 fF and 0 resistors of wiring in build/signoff/wta_bias/netlists/wta_bias.spice |
-| faults | tail_ratio | pass | caught by spec:tail_current: 1.51302 uA (at least 1.8, at most 2.2) at sf_cold; 3 values from 1.513 to 1.593, 3 outside |
+| lvs | wta_bias | pass | 164 devices and 11 ports match |
+| pex | wta_bias | pass | 1153 fF and 0 resistors of wiring in build/signoff/wta_bias/netlists/wta_bias.spice |
+| faults | tail_ratio | pass | caught by spec:tail_current: 1.51301 uA (at least 1.8, at most 2.2) at sf_cold; 3 values from 1.513 to 1.5929, 3 outside |
 
 wta_imax alone (signoff/wta_imax.toml, verdict PASS):
 
@@ -270,7 +271,7 @@ wta_rowamp alone (signoff/wta_rowamp.toml, verdict PASS):
 | lvs | wta_rowamp | pass | 6 devices and 5 ports match |
 | pex | wta_rowamp | pass | 15.43 fF and 0 resistors of wiring in build/signoff/wta_rowamp/netlists/wta_rowamp.spice |
 
-Modes (signoff/wta16_modes.toml, make modes on commit b632faa, verdict PASS):
+Modes (signoff/wta16_modes.toml, make modes on commit 41b7814, verdict PASS):
 
 | Row | Limit | Netlist | tt | sf_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|
@@ -283,15 +284,14 @@ Modes (signoff/wta16_modes.toml, make modes on commit b632faa, verdict PASS):
 | the same lead, code 3, 20 nA nominal (own row) | 14 to 26 nA | seven extracted leaves | 17.88 nA | 17.43 nA | 16.67 nA | met |
 | V_DS of a 300 nA winner's CG at code 3, in U_T (own row) | at least 2.3 | seven extracted leaves | 24.22 | 2.825 | 41.57 | met |
 | imax against the winner's input, 20 to 300 nA, imax at 0.10 and 0.25 V, codes 0 and 3 (own row) | at most 2 % | seven extracted leaves | 1.011 % | 0.9108 % | 1.159 % | met |
-| one macro's imax into a second macro's in[0], error at the receiving pin (own row) | at most 2 % | seven extracted leaves | 0.2658 % | 0.2798 % | 0.3452 % | met |
+| one macro's imax into a second macro's in[0], error at the receiving pin (own row) | at most 2 % | seven extracted leaves | 0.2667 % | 0.2796 % | 0.3457 % | met |
 | receiving macro's wrong decisions, copy against a bench current 4 % either side (own row) | at most 0 | seven extracted leaves | 0 | 0 | 0 | met |
 | resolution with casc_en high, 2 % lead (own row) | at least 1 | seven extracted leaves | 1 | 1 | 1 | met |
-| cell loop phase margin with casc_en high (own row) | at least 45 deg | seven extracted leaves | 55.18 deg | 73.84 deg | 53.38 deg | met |
-| decision time with casc_en high (own row) | at most 10 us | seven extracted leaves | 7.327 us | 9.531 us | 5.133 us | met |
+| cell loop phase margin with casc_en high (own row) | at least 45 deg | seven extracted leaves | 55.16 deg | 73.82 deg | 53.36 deg | met |
+| decision time with casc_en high (own row) | at most 10 us | seven extracted leaves | 7.326 us | 9.531 us | 5.133 us | met |
 
 | Check | Item | Status | signoff's words |
 |---|---|---|---|
-| lock | files | pass | 0 of 1 locked files are missing or changed |
 | drc | wta_array | pass | no violation |
 | drc | wta_bias | pass | no violation |
 | drc | wta_imax | pass | no violation |
@@ -300,21 +300,21 @@ Modes (signoff/wta16_modes.toml, make modes on commit b632faa, verdict PASS):
 | drc | wta_out | pass | no violation |
 | drc | wta_rowamp | pass | no violation |
 | lvs | wta_array | pass | 235 devices and 43 ports match |
-| lvs | wta_bias | pass | 163 devices and 11 ports match |
+| lvs | wta_bias | pass | 164 devices and 11 ports match |
 | lvs | wta_imax | pass | 33 devices and 10 ports match |
 | lvs | wta_logic_supply | pass | 22 devices and 11 ports match |
 | lvs | wta_mode | pass | 30 devices and 11 ports match |
 | lvs | wta_out | pass | 111 devices and 12 ports match |
 | lvs | wta_rowamp | pass | 6 devices and 5 ports match |
 | pex | wta_array | pass | 1310 fF and 0 resistors of wiring in build/signoff/wta16_modes/netlists/wta_array.spice |
-| pex | wta_bias | pass | 1148 fF and 0 resistors of wiring in build/signoff/wta16_modes/netlists/wta_bias.spice |
+| pex | wta_bias | pass | 1153 fF and 0 resistors of wiring in build/signoff/wta16_modes/netlists/wta_bias.spice |
 | pex | wta_imax | pass | 254.2 fF and 0 resistors of wiring in build/signoff/wta16_modes/netlists/wta_imax.spice |
 | pex | wta_logic_supply | pass | 101.2 fF and 0 resistors of wiring in build/signoff/wta16_modes/netlists/wta_logic_supply.spice |
 | pex | wta_mode | pass | 110.7 fF and 0 resistors of wiring in build/signoff/wta16_modes/netlists/wta_mode.spice |
 | pex | wta_out | pass | 207.1 fF and 0 resistors of wiring in build/signoff/wta16_modes/netlists/wta_out.spice |
 | pex | wta_rowamp | pass | 15.43 fF and 0 resistors of wiring in build/signoff/wta16_modes/netlists/wta_rowamp.spice |
-| faults | replica_ib | pass | caught by spec:imax_copy: 52.2 % (at most 2) at fs_hot; 3 values from 51.89 to 52.2, 3 outside |
 | faults | hyst_swap | pass | caught by spec:hysteresis_takeover_1: 8.986 nA (at least 3.5, at most 6.5) at tt; 3 values from 8.026 to 8.986, 3 outside |
+| faults | replica_ib | pass | caught by spec:imax_copy: 52.2 % (at most 2) at fs_hot; 3 values from 51.88 to 52.2, 3 outside |
 <!-- results: end -->
 
 The stretch decision time of 3 us is not met at any corner. The 0.5 % stretch resolution is met at tt, where the specification asks for it, and not at sf_cold or fs_hot. The model's decision times on the row's stimulus are 7.38, 9.69 and 5.00 us against the transistors' 7.37, 9.58 and 5.13 us. All 40 mismatch samples chose the correct winner; the row asks for at least 38 of 40.
@@ -328,7 +328,7 @@ The decision transient is drawn by doc/plots/plots.tcl from the same run.
 | Supply | Condition | tt | slow | fast | Source |
 |---|---|---|---|---|---|
 | vdda | operating, inputs excluded, casc_en low | 2.308 uA | | | supply testbench, seven extracted leaves |
-| vdda | operating, inputs excluded, casc_en high | 2.693 uA | | | supply testbench with `--at casc=1`, seven extracted leaves, `signoff sim` on commit b632faa |
+| vdda | operating, inputs excluded, casc_en high | 2.694 uA | | | supply testbench with `--at casc=1`, seven extracted leaves, `signoff sim` on commit 41b7814 |
 | vccd | logic at 1 MHz, one winner change per 1000 clocks | 0.149 uA | 1.113 uA | 2.856 uA | flow power report, routed logic |
 | vccd | logic leakage | | 0.11 nA | 1431 nA | flow power report, routed logic |
 | vdda plus vccd | power-down, header off | 0.421 nA | 0.342 nA (sf_cold) | 0.672 nA (fs_hot) | powerdown testbench, seven extracted leaves |
@@ -337,12 +337,12 @@ All figures but the casc_en-high row are from the run named under Results. The t
 
 ## Margins
 
-From the CI run of commit b632faa named under Results, seven extracted leaves in the macro, each leaf's own extraction for its own row, routed logic for the hold slack.
+From the CI run of commit 41b7814 named under Results, seven extracted leaves in the macro, each leaf's own extraction for its own row, routed logic for the hold slack.
 
 - The decision time at sf_cold leaves 0.42 us to the limit.
 - The row amplifier's pin at 300 nA sits at 0.106 V at sf_cold, 6 mV above its floor, with the CG still saturated (pin's move 0.072 per volt on d against 0.1).
-- The model's worst decision-time error is 12.7 % at fs_hot (small lead), against 25 %.
-- The cell loop's margin at fs_hot is 8.4 degrees above its row (7.5 degrees at hysteresis code 3).
+- The model's worst decision-time error is 12.6 % at fs_hot (small lead), against 25 %.
+- The cell loop's margin at fs_hot is 8.4 degrees above its row (7.4 degrees at hysteresis code 3).
 - Hold slack of the routed logic is 0.133 ns at the fast corner, on the reset release from the falling-edge flip-flop.
 - At fs_hot with a 2 % lead the winner takes 0.80 of the tail in the array alone, against the output stage's threshold of 0.579 of the tail there.
 

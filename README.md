@@ -75,7 +75,7 @@ Each output stage carries three legs that copy its own diode current, a unit bei
 
 The legs' gate follows the diode through a kit poly resistor (about 1.4 MOhm) into a MOS capacitor, a pole near 60 kHz. A leg that followed the diode directly would put a negative capacitance on d through the tail and cost the cell loop about 8 degrees. The switch into the filter is open at code 0 and in power-down, so code 0 leaves the filter's charge off od.
 
-With hysteresis on, a tie and a dark scene still end with exactly one output asserted and `valid` on its index: the first cell to lead takes the legs' current and holds. At wake-up the first output to rise takes the legs in the same way, even when another input leads it by nearly the band, so at code 3 a channel 10 % below the largest input can be asserted first and hold. Where the largest input must win, wake the macro at code 0 and set the code after the first valid index. The winner is then the largest input, and the legs hold it. This differs from code 0, where two tied cells share the tail and neither output is asserted (see Inputs outside the normal case). The code may be changed while the macro runs. A change never asserts a wrong index with `valid`; with a challenger inside the new band the old winner holds, and outside it the challenger takes over as it would at that code.
+With hysteresis on, a tie and a dark scene still end with exactly one output asserted and `valid` on its index: the first cell to lead takes the legs' current and holds. This differs from code 0, where two tied cells share the tail and neither output is asserted (see Inputs outside the normal case). At wake-up the first output to rise takes the legs in the same way, even when another input leads it by nearly the band, so at code 3 a channel 10 % below the largest input can be asserted first and hold. Where the largest input must win, wake the macro at code 0 and set the code after the first valid index. The winner is then the largest input, and the legs hold it. The code may be changed while the macro runs. A change never asserts a wrong index with `valid`; with a challenger inside the new band the old winner holds, and outside it the challenger takes over as it would at that code.
 
 ### Cascade output
 

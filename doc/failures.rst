@@ -100,19 +100,19 @@ Supply ringing in the testbench
 Power-up with pd held low
    With vdda and vccd ramped from 0 V in 1 us or in 200 us and pd held low,
    the drawn bank stayed at zero current at every corner and no valid index
-   came (startup testbench, seven extracted leaves, ``signoff sim`` on the
-   bank as drawn before the fix). At tt vcg sat at 0.20 V and iref at vdda,
-   every output at 1.56 V, and vdda drew 33.6 uA with the inputs and the
+   came (startup testbench, seven extracted leaves, ``signoff sim`` on commit
+   d158dc8, before the fix). At tt vcg sat at 0.20 V and iref at vdda, every
+   output at 1.56 V, and vdda drew 33.6 uA with the inputs and the
    testbench's reference mirror. The reference reaches the master only
    through XMm2, whose gate is vcg, and vcg is made from pstarve, whose sink
    is cascoded on vcg too. The wake-up boost fires only on a falling pd, and
    every macro testbench started in power-down, so none of them showed it. An
    nfet diode from nk to vcg (W=1 L=4) now passes the reference into vcg
    while vcg sits a threshold below nk. Running, vcg is about 80 mV above nk
-   and the diode is off. The bias testbench's currents, levels and settling
-   times moved by under 0.1 % (schematic, three corners), and the startup
-   testbench then gave a valid index on channel 5 at every corner with both
-   ramps.
+   and the diode is off. On commit b47863b the bias testbench's currents,
+   levels and settling times moved by under 0.1 % (schematic, three corners),
+   and the startup testbench gave a valid index on channel 5 at every corner
+   with both ramps (seven extracted leaves).
 
 WTA cell and array
 ------------------
